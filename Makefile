@@ -1,0 +1,54 @@
+# wimclockring
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/wimclockring.toml
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb
+
+.PHONY: all setup sequencer tables test blocks run check clean
+
+all: sequencer
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# sequencer netlist from RTL
+sequencer: spice/wake_sequencer.spice
+
+spice/wake_sequencer.spice: rtl/wake_sequencer.sv scripts/synth_sequencer.ys scripts/write_sequencer_netlist.py
+	mkdir -p build/sequencer
+	ln -sf $(LIBERTY) build/sequencer/stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -s scripts/synth_sequencer.ys
+	$(PYTHON) scripts/write_sequencer_netlist.py build/sequencer/wake_sequencer.v $@
+
+tables: setup
+	$(PYTHON) python/wimclockring/tables.py --out build/tables
+
+test: setup
+	PYTHONPATH=python $(PYTHON) -m pytest -v tests
+
+# each block on its own bench at tt
+blocks: setup sequencer
+	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# the whole macro waking at tt
+run: setup sequencer
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0
+
+# what CI runs
+check: setup
+	$(MAKE) --always-make sequencer
+	git diff --exit-code spice/wake_sequencer.spice
+	PYTHONPATH=python $(PYTHON) -m pytest -v tests
+	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

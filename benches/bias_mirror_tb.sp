@@ -1,0 +1,108 @@
+bias_mirror testbench
+
+.include ../spice/bias_mirror.spice
+
+* rails
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* reference source
+* The PMOS runs from its own 1.5 V supply, so the pin keeps compliance at every rail level.
+* Its gate is set for 100 uA into the pin at tt and is left fixed at the other corners.
+Vsource_supply source_supply 0 1.5
+Vsource_gate source_gate 0 0.655
+XMsource source_drain source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+Viref source_drain iref 0
+
+* wake at 20 ns
+Vrun run_drive 0 pwl(0 0 20n 0 20.1n {vdd})
+Rrun run_drive run 1k
+Vrun_b run_b_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Rrun_b run_b_drive run_b 1k
+
+* mirror under test
+Xdut iref tail_bias run run_b VDD VSS bias_mirror
+
+* ring tails
+* Two tails have their drains stepped after settling to read the copy at 0.25 V and 0.35 V.
+Vring1 ring1 0 0.3
+Vring2 ring2 0 0.3
+Vring3 ring3 0 pwl(0 0.3 110n 0.3 110.1n 0.25)
+Vring4 ring4 0 pwl(0 0.3 110n 0.3 110.1n 0.35)
+XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
+XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
+XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
+XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
+
+* buffer and converter tails
+Vbuffer buffer 0 0.3
+Vconverter converter 0 0.3
+XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+.control
+set num_threads=1
+save tail_bias run vdd#branch viref#branch vring1#branch vring3#branch vring4#branch
+echo "bias_mirror_tb: transient, asleep to 20 ns, awake to 140 ns"
+tran 20p 140n 0 100p
+
+* preset every raw measure to catch one that fails
+let sleep_vdd_a = 1e30
+let sleep_pin_a = 1e30
+let run_high_v = 1e30
+let wake_s = 1e30
+let final_v = 1e30
+let settle_s = 1e30
+let tail_a = 1e30
+let iref_a = 1e30
+let vdd_a = 1e30
+let tail_low_a = 1e30
+let tail_high_a = 1e30
+
+* measure sleep current
+meas tran sleep_vdd_a avg vdd#branch from=10n to=19n
+meas tran sleep_pin_a avg viref#branch from=10n to=19n
+
+* measure wake and settling
+meas tran run_high_v find v(run) at=40n
+let run_half_v = run_high_v/2
+meas tran wake_s when v(run)=$&run_half_v rise=1
+meas tran final_v avg v(tail_bias) from=130n to=140n
+let bias_error = abs(v(tail_bias)/final_v - 1)
+meas tran settle_s when bias_error=0.01 cross=last
+
+* measure currents at the end
+meas tran tail_a avg vring1#branch from=130n to=140n
+meas tran iref_a avg viref#branch from=130n to=140n
+meas tran vdd_a avg vdd#branch from=130n to=140n
+meas tran tail_low_a avg vring3#branch from=130n to=140n
+meas tran tail_high_a avg vring4#branch from=130n to=140n
+
+* stop on a failed measure
+foreach name sleep_vdd_a sleep_pin_a run_high_v wake_s final_v settle_s tail_a iref_a vdd_a tail_low_a tail_high_a
+  if $name > 1e29
+    echo "bias_mirror_tb: measure $name failed"
+    quit 1
+  end
+end
+
+* print figures
+let tail_ua = -1e6*tail_a
+let iref_ua = 1e6*iref_a
+let copy_error_pct = 100*(tail_ua/(7.5*iref_ua) - 1)
+let tail_ua_vds_025 = -1e6*tail_low_a
+let tail_ua_vds_035 = -1e6*tail_high_a
+let bias_settle_ns = 1e9*(settle_s - wake_s)
+let mirror_ua = -1e6*vdd_a
+let sleep_na = 1e9*(sleep_pin_a - sleep_vdd_a)
+echo "tail_ua = $&tail_ua"
+echo "copy_error_pct = $&copy_error_pct"
+echo "tail_ua_vds_025 = $&tail_ua_vds_025"
+echo "tail_ua_vds_035 = $&tail_ua_vds_035"
+echo "bias_settle_ns = $&bias_settle_ns"
+echo "iref_ua = $&iref_ua"
+echo "mirror_ua = $&mirror_ua"
+echo "sleep_na = $&sleep_na"
+.endc
+
+.end

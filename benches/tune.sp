@@ -1,0 +1,68 @@
+tune: clock_core at the two ends of the control range
+
+.include spice/clock_core.spice
+
+* rail through 1 ohm
+* The source sits 5 mV above the pin level to cover the macro's own current.
+Vrail rail 0 {vdd + 0.005}
+Rrail rail VDD 1
+Vss VSS 0 0
+
+* reference source, kit PMOS on its own supply
+Vsource_supply source_supply 0 1.5
+Vsource_gate source_gate 0 0.655
+xsource iref_source source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Viref iref_source iref 0
+
+* loop filter, preset by a weak source
+Vcontrol control 0 0.2
+Rcontrol control vctrl 1meg
+Cfilter_shunt vctrl 0 2p
+Rfilter vctrl filter 10k
+Cfilter filter 0 20p
+
+* run and kick through 1 kohm, awake from the start
+Vrun run_drive 0 {vdd}
+Rrun run_drive run 1k
+Vrun_b run_b_drive 0 0
+Rrun_b run_b_drive run_b 1k
+Vkick kick_drive 0 {vdd}
+Rkick kick_drive kick_b 1k
+
+* unbalanced start
+* The operating point with every stage balanced is a true solution, so stage 1 is
+* pushed apart for the operating point only. The wake bench starts it from sleep.
+.ic v(xcore.xring.n1)={vdd} v(xcore.xring.p1)={vdd / 2}
+
+* macro under test
+xcore vctrl iref clk_out run run_b kick_b VDD VSS clock_core
+
+* divider input, a divide-by-two flop and 10 fF of wire
+* The flop runs from its own supply, so the macro's current is read alone.
+Vdivider divider_supply 0 {vdd}
+xdivider divided divided_b clk_out divided_b divider_supply divider_supply VSS sg13g2_dfrbp_1
+Cwire clk_out 0 10f
+
+.save v(clk_out) v(vctrl) v(xcore.load_gate) v(xcore.xring.xstage1.common)
+
+.control
+option noinit
+set numdgt=15
+
+* low end of the control range
+tran 2p 40n
+meas tran load_gate_low avg v(xcore.load_gate) from=20n to=40n
+wrdata tune_low.txt v(clk_out)
+
+* high end of the control range
+alter Vcontrol dc=1.0
+tran 2p 40n
+meas tran load_gate_v avg v(xcore.load_gate) from=20n to=40n
+meas tran tail_vds_v avg v(xcore.xring.xstage1.common) from=20n to=40n
+wrdata tune_high.txt v(clk_out)
+
+echo "load_gate_v = $&load_gate_v"
+echo "tail_vds_v = $&tail_vds_v"
+.endc
+
+.end

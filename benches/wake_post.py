@@ -1,0 +1,68 @@
+"""Settling, ready and clock figures of the wake bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from wimclockring.measure import (MeasurementError, crossings, frequency,  # noqa: E402
+                                  read_wrdata, settling_time)
+
+FINAL_WINDOW = 20e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    time, (clock, enable, ready, tail_bias) = read_wrdata(folder / "wake.txt")
+
+    # take enable and ready at the macro pins
+    enable_edges = crossings(time, enable, vdd / 2, edge="rise")
+    if len(enable_edges) != 1:
+        raise MeasurementError(f"expected one enable edge, found {len(enable_edges)}")
+    enabled = enable_edges[0]
+    ready_edges = crossings(time, ready, vdd / 2, edge="rise")
+    if len(ready_edges) == 0:
+        raise MeasurementError("ready never rose")
+    if ready_edges[0] < enabled:
+        raise MeasurementError("ready rose before enable")
+    ready_ns = (ready_edges[0] - enabled) * 1e9
+
+    # settle clk_out against its last 20 ns
+    settle_ns = settling_time(time, clock, vdd / 2, enabled, tolerance=0.01,
+                              window=FINAL_WINDOW) * 1e9
+    final = time >= time[-1] - FINAL_WINDOW
+    clock_ghz = frequency(time, clock, vdd / 2, start=time[-1] - FINAL_WINDOW) / 1e9
+    swing_pct = 100 * (clock[final].max() - clock[final].min()) / vdd
+
+    # first clk_out edge after enable
+    starts = crossings(time, clock, vdd / 2, edge="rise")
+    starts = starts[starts > enabled]
+    if len(starts) == 0:
+        raise MeasurementError("clk_out never toggled after enable")
+    ring_start_ns = (starts[0] - enabled) * 1e9
+
+    # tail_bias within 1 % of its final value for good
+    tail_final = tail_bias[final].mean()
+    outside = np.where((time > enabled) & (np.abs(tail_bias - tail_final) > 0.01 * tail_final))[0]
+    if len(outside) == 0:
+        raise MeasurementError("tail_bias never left its final band after enable")
+    bias_settle_ns = (time[min(outside[-1] + 1, len(time) - 1)] - enabled) * 1e9
+
+    print(f"settle_ns = {settle_ns:.3f}")
+    print(f"ready_ns = {ready_ns:.3f}")
+    print(f"ready_margin_ns = {ready_ns - settle_ns:.3f}")
+    print(f"clock_ghz = {clock_ghz:.4f}")
+    print(f"clock_swing_pct = {swing_pct:.2f}")
+    print(f"bias_settle_ns = {bias_settle_ns:.3f}")
+    print(f"ring_start_ns = {ring_start_ns:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        sys.exit(1)

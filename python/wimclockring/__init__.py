@@ -1,0 +1,1 @@
+"""wimclockring support code."""
