@@ -13,6 +13,20 @@ from wimclockring.measure import (MeasurementError, crossings, frequency,  # noq
 FINAL_WINDOW = 20e-9
 
 
+def settled_swing(time, value, vdd, start):
+    # read each level halfway between its edges, so the overshoot at the edges is left out
+    rises = crossings(time, value, vdd / 2, edge="rise")
+    falls = crossings(time, value, vdd / 2, edge="fall")
+    rises, falls = rises[rises > start], falls[falls > start]
+    highs = [np.interp((rise + falls[falls > rise][0]) / 2, time, value)
+             for rise in rises[:-1] if np.any(falls > rise)]
+    lows = [np.interp((fall + rises[rises > fall][0]) / 2, time, value)
+            for fall in falls if np.any(rises > fall)]
+    if not highs or not lows:
+        raise MeasurementError("no whole clk_out cycle for the swing")
+    return float(np.mean(highs) - np.mean(lows))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -35,7 +49,7 @@ def main():
                               window=FINAL_WINDOW) * 1e9
     final = time >= time[-1] - FINAL_WINDOW
     clock_ghz = frequency(time, clock, vdd / 2, start=time[-1] - FINAL_WINDOW) / 1e9
-    swing_pct = 100 * (clock[final].max() - clock[final].min()) / vdd
+    swing_pct = 100 * settled_swing(time, clock, vdd, time[-1] - FINAL_WINDOW) / vdd
 
     # first clk_out edge after enable
     starts = crossings(time, clock, vdd / 2, edge="rise")

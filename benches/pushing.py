@@ -1,0 +1,196 @@
+"""Supply pushing, power and tail current of clock_core, with control trimmed for 2.0 GHz."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from wimclockring.measure import MeasurementError, frequency, read_wrdata  # noqa: E402
+
+TARGET_HZ = 2.0e9
+NOMINAL_V = 1.2
+LEVELS_V = [1.08, 1.14, 1.20, 1.26, 1.32]
+STEP_A = 0.020
+SOURCE_OHM = 1.0
+SEARCH_TOLERANCE = 0.001
+SEARCH_STEPS = 8
+CONTROL_RANGE_V = (0.2, 1.0)
+STEP_TIME = 26e-9
+STOP_TIME = 40e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def clock_core_text():
+    # drop the schematic includes, since the netlist from signoff carries the cells
+    text = (ROOT / "spice" / "clock_core.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def deck(name, control_v, rail_v, neighbour_before, neighbour_after):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"""pushing {name}
+.include {header}
+.include {netlist}
+{clock_core_text()}
+
+* rail through 1 ohm, and neighbouring logic stepping with 50 ps edges
+Vrail rail 0 {rail_v:.6f}
+Rrail rail VDD {SOURCE_OHM}
+Vss VSS 0 0
+Ineighbour VDD VSS pwl(0 {neighbour_before} {STEP_TIME:.4g} {neighbour_before} {STEP_TIME + 50e-12:.6g} {neighbour_after})
+
+* reference source, kit PMOS on its own supply
+Vsource_supply source_supply 0 1.5
+Vsource_gate source_gate 0 0.655
+xsource iref_source source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Viref iref_source iref 0
+
+* loop filter preset by a weak source
+Vcontrol control 0 {control_v:.6f}
+Rcontrol control vctrl 1meg
+Cfilter_shunt vctrl 0 2p
+Rfilter vctrl filter 10k
+Cfilter filter 0 20p
+
+* run and kick through 1 kohm, awake from the start
+Vrun_drive run_drive 0 {rail_v:.6f}
+Rrun run_drive run 1k
+Vrun_b_drive run_b_drive 0 0
+Rrun_b run_b_drive run_b 1k
+Vkick_drive kick_drive 0 {rail_v:.6f}
+Rkick kick_drive kick_b 1k
+
+xcore vctrl iref clk_out run run_b kick_b VDD VSS clock_core
+
+* divider input on its own supply
+Vdivider divider_supply 0 {rail_v:.6f}
+xdivider divided divided_b clk_out divided_b divider_supply divider_supply VSS sg13g2_dfrbp_1
+Cwire clk_out 0 10f
+
+* tail current probe
+* A copy of the stage-1 tail sees its gate and drain voltages, so its current is the tail's.
+Eprobe_gate probe_gate 0 xcore.tail_bias 0 1
+Eprobe_drain probe_copy 0 xcore.xring.xstage1.common 0 1
+Vprobe probe_copy probe_drain 0
+xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+
+.ic v(xcore.xring.n1)={rail_v:.4f} v(xcore.xring.p1)={rail_v / 2:.4f}
+.save v(clk_out) v(VDD) i(Vrail) i(Viref) i(Vprobe)
+.tran 2p {STOP_TIME:.4g} 0 2p
+
+.control
+set numdgt=15
+option noinit
+run
+wrdata {name}.txt v(clk_out) v(VDD)
+meas tran rail_before avg i(Vrail) from=14n to=25n
+meas tran iref_before avg i(Viref) from=14n to=25n
+meas tran pin_before avg v(VDD) from=14n to=25n
+meas tran pin_after avg v(VDD) from=30n to=40n
+meas tran tail_before avg i(Vprobe) from=14n to=25n
+echo "result rail_before $&rail_before iref_before $&iref_before pin_before $&pin_before pin_after $&pin_after tail_before $&tail_before"
+.endc
+.end
+"""
+
+
+def simulate(name, control_v, rail_v, before=0.0, after=0.0):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{name}.sp"
+    path.write_text(deck(name, control_v, rail_v, before, after))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    match = re.search(r"result rail_before (\S+) iref_before (\S+) pin_before (\S+) "
+                      r"pin_after (\S+) tail_before (\S+)", log)
+    if result.returncode != 0 or match is None or "rror" in log:
+        raise BenchError(f"ngspice failed on {path}, see {name}.log")
+    rail_a, iref_a, pin_before, pin_after, tail_a = (float(value) for value in match.groups())
+    time, (clock, _) = read_wrdata(folder / f"{name}.txt")
+    threshold = pin_before / 2
+    before_hz = frequency(time, clock, threshold, start=12e-9, stop=STEP_TIME)
+    after_hz = frequency(time, clock, threshold, start=STEP_TIME + 3e-9, stop=STOP_TIME)
+    return {
+        "macro_a": -rail_a - before,
+        "iref_a": iref_a,
+        "pin_before": pin_before,
+        "pin_after": pin_after,
+        "tail_a": tail_a,
+        "before_hz": before_hz,
+        "after_hz": after_hz,
+    }
+
+
+def trim_control(rail_v):
+    # secant search on vctrl for 2.0 GHz at the nominal pin level
+    points = []
+    for control_v in (0.5, 0.7):
+        run = simulate(f"search_{len(points)}", control_v, rail_v)
+        points.append((control_v, run["before_hz"]))
+    for _ in range(SEARCH_STEPS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(f1 / TARGET_HZ - 1) < SEARCH_TOLERANCE:
+            break
+        if f1 == f0:
+            break
+        guess = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        guess = min(max(guess, CONTROL_RANGE_V[0]), CONTROL_RANGE_V[1])
+        if guess == v1:
+            break
+        run = simulate(f"search_{len(points)}", guess, rail_v)
+        points.append((guess, run["before_hz"]))
+    return points[-1]
+
+
+def main():
+    # find the macro current once, so that every rail level is set at the pins
+    first = simulate("current", 0.6, NOMINAL_V + 0.005)
+    macro_a = first["macro_a"]
+
+    control_v, found_hz = trim_control(NOMINAL_V + macro_a * SOURCE_OHM)
+    print(f"control_v = {control_v:.4f}")
+    print(f"search_error_pct = {100 * (found_hz / TARGET_HZ - 1):.3f}")
+
+    levels = []
+    for level in LEVELS_V:
+        # at the bottom of the range the step is a release, so the pins never fall below it
+        before, after = (STEP_A, 0.0) if level == LEVELS_V[0] else (0.0, STEP_A)
+        rail_v = level + (macro_a + before) * SOURCE_OHM
+        run = simulate(f"level_{int(round(level * 100))}", control_v, rail_v, before, after)
+        levels.append((level, run))
+        print(f"rail_{int(round(level * 100))}_v = {run['pin_before']:.4f}")
+        print(f"step_{int(round(level * 100))}_v = {run['pin_after']:.4f}")
+        print(f"f_{int(round(level * 100))}_ghz = {run['before_hz'] / 1e9:.4f}")
+        if level in (LEVELS_V[0], LEVELS_V[-1]):
+            print(f"tail_ua_{int(round(level * 100))} = {1e6 * run['tail_a']:.2f}")
+
+    nominal = dict(levels)[NOMINAL_V]
+    reference_hz = nominal["before_hz"]
+
+    # static pushing between adjacent levels, dynamic pushing across each step
+    slopes = []
+    for (_, low), (_, high) in zip(levels, levels[1:]):
+        slopes.append(abs(high["before_hz"] - low["before_hz"])
+                      / (high["pin_before"] - low["pin_before"]) / reference_hz)
+    for _, run in levels:
+        slopes.append(abs(run["after_hz"] - run["before_hz"])
+                      / abs(run["pin_after"] - run["pin_before"]) / reference_hz)
+    print(f"pushing_pct_per_v = {100 * max(slopes):.3f}")
+
+    power_w = nominal["pin_before"] * (nominal["macro_a"] + nominal["iref_a"])
+    print(f"power_mw = {1e3 * power_w:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as error:
+        print(f"pushing: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,63 @@
+ring_core testbench
+
+.include spice/ring_core.spice
+
+* rails
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* bench tail bias
+* A diode of the mirror unit fed 100 uA by a kit PMOS on its own supply stands in for
+* bias_mirror, and like it is off and parked at VSS until run rises.
+Vsource_supply source_supply 0 1.5
+Vsource_gate source_gate 0 pwl(0 1.5 5n 1.5 5.1n 0.655)
+xsource tail_bias source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xreference tail_bias tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpark_bias tail_bias run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* load gate from a bench divider, 0.6 V below the rail
+Vload load_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd - 0.6})
+Rload load_drive load_gate 1k
+
+* run at 5 ns and kick_b at 25 ns, 100 ps edges through 1 kohm
+Vrun run_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+Rrun run_drive run 1k
+Vrun_b run_b_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Rrun_b run_b_drive run_b 1k
+Vkick kick_drive 0 pwl(0 0 25n 0 25.1n {vdd})
+Rkick kick_drive kick_b 1k
+
+* ring under test, loaded by two buffer input gates on each stage-4 output
+xring p4 n4 load_gate tail_bias run kick_b VDD VSS ring_core
+xbuffer_p1 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_p2 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n1 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n2 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+.save v(p4) v(n4) i(Vdd)
+.tran 2p 50n 0 2p
+
+.control
+option noinit
+run
+meas tran sleep_a avg i(Vdd) from=1n to=4n
+meas tran t_first when v(p4)=v(n4) cross=1 from=5.2n
+meas tran t_start when v(p4)=v(n4) rise=10 from=5.2n
+meas tran t_stop when v(p4)=v(n4) rise=30 from=5.2n
+meas tran high_v max v(p4) from=40n to=50n
+meas tran low_v min v(p4) from=40n to=50n
+meas tran supply_a avg i(Vdd) from=40n to=50n
+let ring_ghz = 20 / (t_stop - t_start) / 1e9
+let ring_swing_v = high_v - low_v
+let ring_ua = -1e6 * supply_a
+let ring_sleep_na = -1e9 * sleep_a
+let ring_start_ns = (t_first - 5.05n) * 1e9
+echo "ring_ghz = $&ring_ghz"
+echo "ring_swing_v = $&ring_swing_v"
+echo "ring_low_v = $&low_v"
+echo "ring_ua = $&ring_ua"
+echo "ring_sleep_na = $&ring_sleep_na"
+echo "ring_start_ns = $&ring_start_ns"
+.endc
+
+.end
