@@ -43,7 +43,7 @@ Vdivider divider_supply 0 {vdd}
 xdivider divided divided_b clk_out divided_b divider_supply divider_supply VSS sg13g2_dfrbp_1
 Cwire clk_out 0 10f
 
-.save v(clk_out) v(vctrl) v(xcore.load_gate) v(xcore.xring.xstage1.common)
+.save v(xcore.xring.p1) v(xcore.xring.n1) v(xcore.xring.p2) v(xcore.xring.n2) v(xcore.xring.p3) v(xcore.xring.n3) v(xcore.p4) v(xcore.n4) v(clk_out) v(vctrl) v(xcore.load_gate) v(xcore.xring.xstage1.common)
 
 .control
 option noinit
@@ -60,6 +60,7 @@ tran 2p 40n
 meas tran load_gate_v avg v(xcore.load_gate) from=20n to=40n
 meas tran tail_vds_v avg v(xcore.xring.xstage1.common) from=20n to=40n
 wrdata tune_high.txt v(clk_out)
+wrdata tune_phases.txt v(xcore.xring.p1) v(xcore.xring.n1) v(xcore.xring.p2) v(xcore.xring.n2) v(xcore.xring.p3) v(xcore.xring.n3) v(xcore.p4) v(xcore.n4)
 
 echo "load_gate_v = $&load_gate_v"
 echo "tail_vds_v = $&tail_vds_v"

@@ -17,6 +17,10 @@ xstage4 p3 n3 p2 n2 p4 n4 load_gate tail_bias run VDD VSS delay_cell
 * from an unbalanced state instead of its symmetric point.
 xkick n1 kick_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* kick balance
+* An off copy of the kick device puts the same drain load on p1, so stage 1 stays symmetric.
+xkick_balance p1 VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * dummy buffer loads
 * two clock_buffer input gates (4 um, 2 fingers) on each node, as p4 and n4 carry
 xdummy_p1a VSS p1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

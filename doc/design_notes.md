@@ -1,0 +1,143 @@
+# Design notes
+
+These notes keep each design failure met on the way, with its cause and its fix, and the
+runs made outside CI for the design review. Figures name the run that made them. Unless a
+run says otherwise, it is `signoff sim signoff/wimclockring.toml BENCH --corner CORNER --samples 0`
+on the schematic, on 2026-12-25.
+
+## First light
+
+The macro oscillates and wakes on transistors at tt. With 0.6 V on vctrl the wake bench
+settles in 50.5 ns (enable 18 ns after a reference edge) and 60.4 ns (0.5 ns after),
+and ready rises at 162.3 ns and 179.8 ns (wake run at tt, with the dummy loads of the first
+sizing, two 2 um gates a node). The tune bench at tt gives 1.69 GHz at 0.2 V control and
+2.66 GHz at 1.0 V, with 51.0 % duty (tune run at tt).
+
+### Sequencer count
+
+The count K stays at 9. At tt the clock settles 50 to 60 ns after enable and tail_bias
+within 1 % after 69 to 74 ns, while ready comes at 161 to 181 ns. The budget leaves
+settling 150 ns, about 2.5 times what tt shows, which is the margin the slow corners need
+until the wake rows have been read over all of them.
+
+### CPU time of one wake deck
+
+A hand run of the tt wake deck (enable_delay_ns 18, 330 ns, 5 ps maximum step) with
+ngspice's `rusage all` took 71 873 time points (67 918 accepted, 3 955 rejected) and
+255 658 iterations. The same deck takes about 6.5 minutes on one thread under signoff.
+The budget assumed 66 000 time points and 6 minutes, so the ten wake decks cost about
+65 CPU minutes, 9 % over their share of the 150 CPU-minute budget.
+
+## Failures and fixes
+
+### Balanced operating point stops the ring
+
+The first tune run showed a flat clk_out. The operating point had every stage balanced,
+with stage 1's primary pair cut off (p4 = n4 = 0.27 V) and p1 = n1 = VDD. This is a true
+DC solution of the ring, and a transient started from it stays there. The tune and pushing
+benches now push stage 1 apart with .ic for the operating point only. The wake bench starts
+from sleep, where every node is parked at VDD and the kick device holds n1, and it is the
+bench that shows the real start.
+
+### Unloaded ring above the band
+
+With 2 um secondary PMOS the ring ran at 1.9 GHz at tt with the loads off (ring delay
+table, `make tables`), so no control voltage could reach 1.8 GHz. The secondary pair is now
+1 um, the same as the latch, which spans 1.4 to 3.2 GHz at tt over 0.3 to 0.75 V of load
+Vsg. Stronger loads than that cut the gain below one and the ring stops (0.8 V of Vsg at
+tt, 0.7 V at ff_hot).
+
+### Converter range
+
+The first converter (8 kohm degeneration, 6 uA floor) put 0.6 V control at 1.8 GHz at tt
+and 1.0 V at 2.3 GHz. The degeneration is now 10 squares of rppd (about 3 kohm) and the
+floor an eighth of the mirror reference (12.5 uA), giving 1.65, 1.95 and 2.61 GHz at 0.2,
+0.6 and 1.0 V (scratch sweep of the tune deck at tt).
+
+### Frequency spread over corners
+
+The first cut misses the tuning rows at the process corners. At 0.2 V control the ring runs
+at 2.43 GHz at ff_cold and 2.35 GHz at ff_hot, and at 1.0 V at 1.90 GHz at ss_hot and
+1.98 GHz at ss_cold (tune run over all five corners). Each corner tunes over about 1.5 to 1,
+but the centre moves by nearly 2 to 1 from ss to ff. The outputs swing nearly rail to rail
+(0.13 to 1.2 V at tt), so the ring behaves as a latch-assisted inverter ring whose speed
+follows the PMOS and NMOS strengths, not the mirrored tail current. This is attempt 1 on
+both tuning rows.
+
+### Supply pushing
+
+The pushing bench reads 102 %/V at tt (1.774 GHz at 1.08 V to 2.220 GHz at 1.32 V).
+The tail copy probe shows why: the stage-1 tail carries 351 uA at 1.08 V and 492 uA at
+1.32 V, against 750 uA designed, because its drain averages 0.19 V at tt and 0.12 V at
+ss_cold. The tail is in triode for much of each cycle, and the full swing moves every gate
+drive with the rail. The fix is a swing limited by the loads, so that the tails stay
+saturated and the current, not the rail, sets the delay. This is attempt 1 on the pushing
+row.
+
+### Bias mirror switch and cascode bias
+
+An NMOS series switch on iref had no overdrive, since the pin sits near 0.8 V. A PMOS switch
+replaced it, with its gate tied to the pin asleep so that a bias source above VDD cannot
+leak in (3.2 uA leaked at tt before). A plain diode for the cascode bias let the reference's
+drain drift to 0.41 V at ff_hot (10 % copy error). The cascode bias is now a diode on an
+rppd resistor, which holds the drain near 0.30 V (bias_mirror_tb at tt, ss_cold, ff_hot).
+
+### Buffer latch at the slow corners
+
+With the cross-coupled inverters as strong as the chain, the two chains latched and clk_out
+stopped at ss_cold and ss_hot. They are now about half as strong, and the first inverter's
+trip point is raised to meet the pair's slow falling edge (clock_buffer_tb at all corners).
+
+### Planted wrap fault not seen by the tuning rows
+
+With the stage-1 secondary inputs left uncrossed, the ring still oscillates, 15 % slower at
+0.2 V and 5 % slower at 1.0 V at tt. Every tuning item kept its verdict, since the faulty
+ring is still fast at ff and the correct ring is already slow at ss. The tune bench now
+prints each stage's phase step and its spread. The correct ring gives 46.6, 44.0, 44.2 and
+45.3 degrees (5.7 % spread), and the faulty ring 49.2, 46.2, 40.4 and 44.2 degrees
+(19.6 %), so the project's own stage_balance row (at most 12 %) catches it.
+
+### wrdata resolution
+
+ngspice writes 8 significant digits by default, so time points 2 fs apart near 40 ns print
+alike and the reader rejects the file as non-increasing. Every deck that feeds the Python
+measurements sets numdgt to 15.
+
+## Runs for the design review
+
+The first cut was run once at ss_cold on the tune bench and once at ff_hot on the sleep
+bench.
+
+| figure | run | value |
+|---|---|---|
+| f_low_ghz, 0.2 V control | tune, ss_cold | 1.136 GHz |
+| f_high_ghz, 1.0 V control | tune, ss_cold | 1.984 GHz |
+| duty_min_pct, duty_max_pct | tune, ss_cold | 51.65 %, 52.06 % |
+| tail_vds_v at 1.0 V control | tune, ss_cold | 0.121 V |
+| load_gate_v at 1.0 V control | tune, ss_cold | 0.336 V |
+| idd_ua, whole macro asleep | sleep, ff_hot | 6.21 uA |
+
+What they show for the review items:
+
+- Item 1: asleep at ff_hot the macro draws 6.2 uA, so parking every ring node at VDD leaves
+  no DC path. The ring's start is read by the wake rows at every corner in CI.
+- Item 2: the buffer's share asleep is 0.76 uA at ff_hot (clock_buffer_tb), leakage of its
+  tails and not a contention path.
+- Item 3: the sequencer's share asleep is 1.24 uA at ff_hot (wake_sequencer_tb). About
+  0.72 uA of it is the clock gate's input stage toggling at 50 MHz, which one clock gate
+  cannot avoid.
+- Item 5: the fault stands. The tail averages 0.12 V at ss_cold and the ring reaches only
+  1.98 GHz at 1.0 V control.
+- Item 6: the fault stands, and worse than the review's figure, because the tails are out
+  of saturation on the full-swing first cut (pushing 102 %/V at tt).
+- Item 8: the fault stands. load_gate falls to 0.336 V at 1.0 V control at ss_cold, below
+  the 0.45 V that keeps the transconductor saturated.
+
+## Phase-noise model (not built yet)
+
+The phase-noise estimate will add, to the stage noise of the Leeson-form expression, the
+noise that the shared bias puts on all four stages at once: the .noise output at tail_bias
+and at load_gate at 10 MHz, each multiplied by the frequency sensitivity to that node that
+the model measures from the transistors. The mirror and converter are to be sized against
+that total together with the 60 ns settling budget, because filtering tail_bias later would
+break the settling.
