@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wimclockring.toml
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb
+BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb bias_noise
 
-.PHONY: all setup sequencer tables test blocks run check clean
+.PHONY: all setup sequencer tables test blocks run plots check clean
 
 all: sequencer
 
@@ -39,6 +39,13 @@ blocks: setup sequencer
 # the whole macro waking at tt
 run: setup sequencer
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0
+
+# document plots from the tables and the tt wake run
+WAKE_DATA := build/signoff/wimclockring.sim.wake/spec/wake/tt_enable_delay_ns_18/wake.txt
+
+plots: tables run
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_results.py --tables build/tables --wake $(WAKE_DATA)
 
 # what CI runs
 check: setup

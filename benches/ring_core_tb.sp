@@ -41,7 +41,8 @@ xbuffer_n2 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.
 option noinit
 run
 meas tran sleep_a avg i(Vdd) from=1n to=4n
-meas tran t_first when v(p4)=v(n4) cross=1 from=5.2n
+let ring_difference = v(p4) - v(n4)
+meas tran t_first when ring_difference=0.3 rise=1 from=5.2n
 meas tran t_start when v(p4)=v(n4) rise=10 from=5.2n
 meas tran t_stop when v(p4)=v(n4) rise=30 from=5.2n
 meas tran high_v max v(p4) from=40n to=50n

@@ -104,8 +104,13 @@ in the README for the runs).
      - The model must add the .noise of tail_bias and of load_gate, each times its
        measured frequency sensitivity, and the mirror and converter are sized against
        that total together with the settling budget.
-     - model bench (not built yet)
-     - Not built yet, listed as pending.
+     - bias_noise bench (estimate from .noise); model bench (not built yet)
+     - Holds, and the larger term is load_gate. At tt the bias_noise bench reads
+       6.5 nV/rtHz on tail_bias and 19.0 nV/rtHz on load_gate at 10 MHz, with 0.96 and
+       -5.3 GHz/V of sensitivity, so the shared bias alone gives -102.9 dBc/Hz
+       (tail_bias -127.1, load_gate -102.9), past the limit before any stage noise.
+       The tail term is small because the first cut barely follows its tail current.
+       Listed as pending with the model.
    * - 12
      - Extracted pushing, duty and one end of the tuning range are never judged when
        the drawn core carries a single row, so wiring capacitance or unequal p and n

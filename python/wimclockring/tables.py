@@ -18,6 +18,7 @@ CORNERS = {
 LENGTHS_UM = [0.13, 0.5, 1.0, 2.0]
 VDS_V = [0.15, 0.3, 0.6]
 STEP_V = 0.01
+HYSTERESIS_V = 0.05
 
 
 class TableError(RuntimeError):
@@ -96,6 +97,20 @@ def device_sweep(folder, corner, polarity):
     return rows
 
 
+def rising_with_hysteresis(signal, band):
+    # count a rise through zero only after the signal has been below -band, so ringing at
+    # a crossing is never read as extra periods
+    indices = []
+    armed = False
+    for index in range(len(signal) - 1):
+        if signal[index] < -band:
+            armed = True
+        if armed and signal[index] < 0 <= signal[index + 1]:
+            indices.append(index)
+            armed = False
+    return np.array(indices, dtype=int)
+
+
 def delay_sweep(folder, corner, spice_dir):
     process, res, temp, vdd = CORNERS[corner]
     rows = []
@@ -127,7 +142,7 @@ def delay_sweep(folder, corner, spice_dir):
         time, difference = data[:, 0], data[:, 1] - data[:, 3]
         keep = time > 10e-9
         time, difference = time[keep], difference[keep]
-        rising = np.where((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+        rising = rising_with_hysteresis(difference, HYSTERESIS_V)
         if len(rising) < 3:
             rows.append({"corner": corner, "load_vsg_v": vsg, "frequency_ghz": 0.0,
                          "stage_delay_ps": float("nan")})

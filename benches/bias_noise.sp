@@ -1,0 +1,106 @@
+bias_noise: shared bias noise and the ring's sensitivity to it
+
+.include spice/ring_core.spice
+.include spice/bias_mirror.spice
+.include spice/control_converter.spice
+
+* rails, awake
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vrun run 0 {vdd}
+Vrun_b run_b 0 0
+Vkick kick_b 0 {vdd}
+
+* noise copy of the bias
+* The reference current is noiseless here, so only the macro's own devices count.
+Inoise_ref 0 noise_iref dc 100u ac 1
+xnoise_mirror noise_iref noise_tail_bias run run_b VDD VSS bias_mirror
+Vnoise_tail noise_tail_drain 0 0.3
+xnoise_tail1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+xnoise_tail2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+xnoise_tail3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+xnoise_tail4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+xnoise_buffer noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.84p ad=6.08p ps=38.72u pd=35.04u
+Vnoise_control noise_vctrl 0 0.6
+xnoise_converter noise_vctrl noise_load_gate noise_tail_bias run VDD VSS control_converter
+Vnoise_load noise_load_drain 0 {vdd - 0.3}
+xnoise_load1 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load2 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load3 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load4 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load5 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load6 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load7 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xnoise_load8 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+
+* ring with offsets on its bias
+* Series sources step tail_bias and load_gate by 10 mV to read the frequency sensitivity.
+Iring_ref 0 ring_iref dc 100u
+xring_mirror ring_iref ring_tail_bias run run_b VDD VSS bias_mirror
+Vring_control ring_vctrl 0 0.6
+xring_converter ring_vctrl ring_load_gate ring_tail_bias run VDD VSS control_converter
+Vtail_offset ring_tail_bias_offset ring_tail_bias 0
+Vload_offset ring_load_gate_offset ring_load_gate 0
+xring p4 n4 ring_load_gate_offset ring_tail_bias_offset run kick_b VDD VSS ring_core
+xbuffer_p1 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_p2 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n1 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n2 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+.ic v(xring.n1)={vdd} v(xring.p1)={vdd / 2}
+
+.control
+option noinit
+
+* noise at 10 MHz on each shared node
+* Results are kept in shell variables, since every analysis opens a new plot.
+noise v(noise_tail_bias) Inoise_ref dec 1 10meg 100meg
+setplot noise1
+let value = 1e9 * onoise_spectrum[0]
+set tail_nv = "$&value"
+noise v(noise_load_gate) Inoise_ref dec 1 10meg 100meg
+setplot noise3
+let value = 1e9 * onoise_spectrum[0]
+set load_nv = "$&value"
+
+* frequency at each offset of tail_bias and load_gate
+foreach step 0 1 2 3 4
+  if $step = 1
+    alter Vtail_offset dc=-0.01
+  end
+  if $step = 2
+    alter Vtail_offset dc=0.01
+  end
+  if $step = 3
+    alter Vtail_offset dc=0
+    alter Vload_offset dc=-0.01
+  end
+  if $step = 4
+    alter Vload_offset dc=0.01
+  end
+  tran 2p 25n
+  meas tran first when v(p4)=v(n4) rise=15
+  meas tran last when v(p4)=v(n4) rise=45
+  let value = 30 / (last - first)
+  set f$step = "$&value"
+end
+
+* phase noise at 10 MHz from each node, S_f / (2 df^2)
+let tail_bias_nv = $tail_nv
+let load_gate_nv = $load_nv
+let bias_noise_f_ghz = $f0 / 1e9
+let tail_bias_ghz_per_v = ($f2 - $f1) / 0.02 / 1e9
+let load_gate_ghz_per_v = ($f4 - $f3) / 0.02 / 1e9
+let tail_bias_pn_dbc = 10 * log10((tail_bias_ghz_per_v * tail_bias_nv)^2 / 2e14)
+let load_gate_pn_dbc = 10 * log10((load_gate_ghz_per_v * load_gate_nv)^2 / 2e14)
+let shared_bias_pn_dbc = 10 * log10(10^(tail_bias_pn_dbc / 10) + 10^(load_gate_pn_dbc / 10))
+echo "tail_bias_nv = $&tail_bias_nv"
+echo "load_gate_nv = $&load_gate_nv"
+echo "bias_noise_f_ghz = $&bias_noise_f_ghz"
+echo "tail_bias_ghz_per_v = $&tail_bias_ghz_per_v"
+echo "load_gate_ghz_per_v = $&load_gate_ghz_per_v"
+echo "tail_bias_pn_dbc = $&tail_bias_pn_dbc"
+echo "load_gate_pn_dbc = $&load_gate_pn_dbc"
+echo "shared_bias_pn_dbc = $&shared_bias_pn_dbc"
+.endc
+
+.end

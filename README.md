@@ -22,29 +22,37 @@ reference raises ready after a fixed count of reference edges.
 ## Results
 
 Every figure below is from the schematic (transistors, with junction areas and estimated
-wire loads). No figure is from an extracted layout or from the model yet. Runs are named as
-follows, all on 2026-12-25:
+wire loads). No figure is from an extracted layout or from the model yet. Two runs made
+them, both on 2026-12-25:
 
-- CI: `.ci/run` on a clean clone (`signoff run signoff/wimclockring.toml`, every corner).
-- sim BENCH CORNER: `signoff sim signoff/wimclockring.toml BENCH --corner CORNER --samples 0`.
+- CI: `.ci/run` on a clean clone of main, whose `signoff run signoff/wimclockring.toml`
+  covers every corner and 16 mismatch samples. Its verdict is SIGNOFF OPEN, with the rows
+  of signoff/pending unmet or not built.
+- bias_noise: `signoff sim signoff/wimclockring.toml bias_noise --corner tt --samples 0`,
+  a .noise estimate.
 
 | figure | limit | value | corner | run | from |
 |---|---|---|---|---|---|
-| function_typical, clock at 0.6 V control | 1.8 to 2.2 GHz | see the CI table below | tt | CI | schematic |
-| tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.694 GHz at tt, 2.43 GHz at ff_cold | all | sim tune | schematic |
-| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.655 GHz at tt, 1.90 GHz at ss_hot | all | sim tune | schematic |
-| duty_low, duty_high | 45 to 55 % | 50.95 to 51.01 % at tt | tt | sim tune | schematic |
-| pushing | at most 10 %/V | 102.2 %/V | tt | sim pushing | schematic |
-| power at 2.0 GHz | at most 7 mW | 3.14 mW | tt | sim pushing | schematic |
-| wake_settle | at most 250 ns | 50.5 ns | tt | sim wake | schematic |
-| wake_ready | at most 248 ns | 179.8 ns | tt | sim wake | schematic |
-| ready_margin | at least 2 ns | 111.9 ns | tt | sim wake | schematic |
-| sleep_current | at most 10 uA | 6.21 uA | ff_hot | sim sleep | schematic |
-| phase_noise | at most -105 dBc/Hz | not built yet | | | model |
-| model_agreement | at most 3 % | not built yet | | | model |
+| function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 1.993 GHz | tt | CI | schematic |
+| function_corners, clk_out swing | at least 90 % | 100.01 % (least) | all five | CI | schematic |
+| tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.694 GHz, but 2.425 GHz at ff_cold (unmet) | tt, worst ff_cold | CI | schematic |
+| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.655 GHz, but 1.892 GHz at ss_hot (unmet) | tt, worst ss_hot | CI | schematic |
+| duty_low, duty_high | 45 to 55 % | 50.16 to 52.03 % | all five | CI | schematic |
+| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 48.20 to 53.79 % | tt | CI | schematic |
+| pushing | at most 10 %/V | 101.7 %/V, worst 128.6 %/V at ff_cold (unmet) | all five | CI | schematic |
+| power at 2.0 GHz | at most 7 mW | 3.149 mW | tt | CI | schematic |
+| wake_settle | at most 250 ns | 70.5 ns (worst, ss_hot) | all five | CI | schematic |
+| wake_ready | at most 248 ns | 180.0 ns (worst, ss_cold) | all five | CI | schematic |
+| ready_margin | at least 2 ns | 92.0 ns (least, ss_hot) | all five | CI | schematic |
+| sleep_current | at most 10 uA | 6.21 uA | ff_hot | CI | schematic |
+| stage_balance (own row), stage delay spread | at most 12 % | 8.59 % (worst, ss_cold) | all five | CI | schematic |
+| shared-bias phase noise at 10 MHz | part of the -105 dBc/Hz budget | -102.9 dBc/Hz | tt | bias_noise | .noise estimate |
+| phase_noise, model_agreement | -105 dBc/Hz, 3 % | not built yet | | | model |
 
-The wake figures above were taken with the dummy loads of the first sizing. Unmet and
-unbuilt rows are listed, with their reasons, in signoff/pending, which CI prints.
+The planted wrap_polarity fault is caught by stage_balance at every corner (18.9 to
+23.0 %). The main curves are in doc/wake_tt.png (the tt wake of the CI run) and
+doc/ring_frequency.png (the ring delay table of `make tables`), both written by
+scripts/plot_results.py.
 
 ## Sign-off
 
@@ -65,7 +73,8 @@ Two commands do all the set-up on a fresh machine with the tools and the PDK in 
 | `make check` | what CI runs: rebuilds the sequencer netlist and checks it against the committed one, runs pytest, then `signoff run` and prints signoff/pending |
 
 Other targets: `make tables` sweeps the gm/ID and ring delay tables into build/tables,
-`make blocks` runs each block's own bench at tt, and `make test` runs pytest alone. CI runs
+`make blocks` runs each block's own bench and the bias_noise estimate at tt, `make plots`
+redraws the two plots in doc/, and `make test` runs pytest alone. CI runs
 `.ci/run`, which installs what the build uses and calls `make check` with an empty HOME.
 
 ## Ports
@@ -94,4 +103,7 @@ Other targets: `make tables` sweeps the gm/ID and ring delay tables into build/t
 | signoff/ | the configuration, the copy of the specification's limits, and the pending list |
 | doc/ | design notes and the design review table |
 
-Python packages: numpy and pytest (requirements.txt).
+Python packages: numpy and pytest (requirements.txt), and matplotlib for `make plots` only.
+
+CI takes about 22 minutes on 8 cores (152 CPU minutes) in the CI run. One wake deck at tt
+takes 71 873 time points, about 6.5 minutes on one thread.

@@ -7,18 +7,25 @@ on the schematic, on 2026-12-25.
 
 ## First light
 
-The macro oscillates and wakes on transistors at tt. With 0.6 V on vctrl the wake bench
-settles in 50.5 ns (enable 18 ns after a reference edge) and 60.4 ns (0.5 ns after),
-and ready rises at 162.3 ns and 179.8 ns (wake run at tt, with the dummy loads of the first
-sizing, two 2 um gates a node). The tune bench at tt gives 1.69 GHz at 0.2 V control and
-2.66 GHz at 1.0 V, with 51.0 % duty (tune run at tt).
+The macro oscillates and wakes on transistors at every corner. With 0.6 V on vctrl the
+clock settles 44.9 to 70.5 ns after enable and ready rises at 162.2 to 180.0 ns, so ready
+follows settling by 92.0 ns or more (CI run, wake bench at both reference phases). At tt the
+clock runs at 1.993 GHz, and the ring's first clk_out edge comes 10.1 ns after enable
+(8.8 to 11.9 ns over the corners), once tail_bias has risen. The tune bench at tt gives
+1.694 GHz at 0.2 V control and 2.655 GHz at 1.0 V, with 50.95 to 51.01 % duty (CI run).
+
+The hold device on n1 does not hold the ring still. On ring_core_tb at tt the outputs part by
+0.3 V 11.4 ns after run, while kick_b is still low, because a 1 um PMOS cannot hold n1 against
+a 750 uA tail. It still leaves stage 1 unbalanced while the tails turn on, which is what the
+start needs, and the wake bench shows a clean start at every corner.
 
 ### Sequencer count
 
-The count K stays at 9. At tt the clock settles 50 to 60 ns after enable and tail_bias
-within 1 % after 69 to 74 ns, while ready comes at 161 to 181 ns. The budget leaves
-settling 150 ns, about 2.5 times what tt shows, which is the margin the slow corners need
-until the wake rows have been read over all of them.
+The count K stays at 9. At tt the clock settles 50.8 to 60.3 ns after enable, and tail_bias
+is within 1 % after 65.7 to 70.9 ns, while ready comes at 162.3 to 179.8 ns. The budget
+leaves settling 150 ns, about 2.5 times what tt shows, and the slowest corner (ss_hot,
+70.5 ns) still leaves ready 92 ns behind (CI run). A shorter count will be weighed against
+the corner and mismatch spread of settling.
 
 ### CPU time of one wake deck
 
@@ -58,7 +65,7 @@ floor an eighth of the mirror reference (12.5 uA), giving 1.65, 1.95 and 2.61 GH
 
 The first cut misses the tuning rows at the process corners. At 0.2 V control the ring runs
 at 2.43 GHz at ff_cold and 2.35 GHz at ff_hot, and at 1.0 V at 1.90 GHz at ss_hot and
-1.98 GHz at ss_cold (tune run over all five corners). Each corner tunes over about 1.5 to 1,
+1.98 GHz at ss_cold (CI run). Each corner tunes over about 1.5 to 1,
 but the centre moves by nearly 2 to 1 from ss to ff. The outputs swing nearly rail to rail
 (0.13 to 1.2 V at tt), so the ring behaves as a latch-assisted inverter ring whose speed
 follows the PMOS and NMOS strengths, not the mirrored tail current. This is attempt 1 on
@@ -66,7 +73,8 @@ both tuning rows.
 
 ### Supply pushing
 
-The pushing bench reads 102 %/V at tt (1.774 GHz at 1.08 V to 2.220 GHz at 1.32 V).
+The pushing bench reads 101.7 %/V at tt (1.774 GHz at 1.08 V to 2.220 GHz at 1.32 V in the
+pushing run at tt), and 87.9 to 128.6 %/V over the corners (CI run).
 The tail copy probe shows why: the stage-1 tail carries 351 uA at 1.08 V and 492 uA at
 1.32 V, against 750 uA designed, because its drain averages 0.19 V at tt and 0.12 V at
 ss_cold. The tail is in triode for much of each cycle, and the full swing moves every gate
@@ -96,6 +104,13 @@ ring is still fast at ff and the correct ring is already slow at ss. The tune be
 prints each stage's phase step and its spread. The correct ring gives 46.6, 44.0, 44.2 and
 45.3 degrees (5.7 % spread), and the faulty ring 49.2, 46.2, 40.4 and 44.2 degrees
 (19.6 %), so the project's own stage_balance row (at most 12 %) catches it.
+
+### Ring delay table read ringing as periods
+
+The first delay table showed 5 to 6.5 GHz at strong load drive, where a direct run of the
+same ring at 0.65 V of Vsg gives 2.33 GHz with 45 degree steps between stages. Near each
+crossing the small output difference rings, and the table counted every zero crossing as a
+period. The table now counts a rise only after the difference has been 50 mV below zero.
 
 ### wrdata resolution
 
@@ -132,6 +147,17 @@ What they show for the review items:
   of saturation on the full-swing first cut (pushing 102 %/V at tt).
 - Item 8: the fault stands. load_gate falls to 0.336 V at 1.0 V control at ss_cold, below
   the 0.45 V that keeps the transconductor saturated.
+
+### Converter noise on load_gate
+
+The bias_noise bench (tt) reads 19.0 nV/rtHz at 10 MHz on load_gate, and the ring moves by
+-5.3 GHz/V with load_gate, so the converter alone puts -102.9 dBc/Hz on the 10 MHz offset,
+past the -105 dBc/Hz limit before the stages' own noise is counted. tail_bias adds only
+-127.1 dBc/Hz (6.5 nV/rtHz, 0.96 GHz/V), because the full-swing first cut hardly follows its
+tail current. Not fixed yet. The converter's noise current has to fall, or the loads' gain
+from load_gate, within the 20 ns converter settling budget, which rules out a plain filter
+capacitor on load_gate. This is attempt 1 on the phase-noise budget; the row itself waits
+for the model.
 
 ## Phase-noise model (not built yet)
 
