@@ -105,5 +105,6 @@ redraws the two plots in doc/, and `make test` runs pytest alone. CI runs
 
 Python packages: numpy and pytest (requirements.txt), and matplotlib for `make plots` only.
 
-CI takes about 22 minutes on 8 cores (152 CPU minutes) in the CI run. One wake deck at tt
+CI took 19.5 and 22 minutes on 8 cores (147 and 152 CPU minutes) in the two CI runs of
+2026-12-25, which gave the same figures. One wake deck at tt
 takes 71 873 time points, about 6.5 minutes on one thread.
