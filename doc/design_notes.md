@@ -74,7 +74,9 @@ both tuning rows.
 ### Supply pushing
 
 The pushing bench reads 101.7 %/V at tt (1.774 GHz at 1.08 V to 2.220 GHz at 1.32 V in the
-pushing run at tt), and 87.9 to 128.6 %/V over the corners (CI run).
+pushing run at tt), and 87.9 to 128.6 %/V over the corners (CI run). At ff_cold and ff_hot the trim
+search cannot reach 2.0 GHz, because the tuning low end is above it, so it stops at 0.2 V
+control (search_error_pct 6.5 and 5.5 %) and the pushing there is read at that control.
 The tail copy probe shows why: the stage-1 tail carries 351 uA at 1.08 V and 492 uA at
 1.32 V, against 750 uA designed, because its drain averages 0.19 V at tt and 0.12 V at
 ss_cold. The tail is in triode for much of each cycle, and the full swing moves every gate
