@@ -14,7 +14,7 @@ xtail common tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70
 
 * secondary pair, gates from two stages back
 * 1 um, equal to the latch. The ring delay table shows 2 um holding the unloaded ring
-* near 1.9 GHz at tt, above the low end of the band, while 1 um spans 1.4 to 3.2 GHz.
+* near 1.9 GHz at tt, above the low end of the band, while 1 um spans 1.4 to 3.4 GHz.
 xsecondary_n outn secp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsecondary_p outp secn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -48,18 +48,21 @@ bench that shows the real start.
 
 ### Unloaded ring above the band
 
-With 2 um secondary PMOS the ring ran at 1.9 GHz at tt with the loads off (ring delay
-table, `make tables`), so no control voltage could reach 1.8 GHz. The secondary pair is now
-1 um, the same as the latch, which spans 1.4 to 3.2 GHz at tt over 0.3 to 0.75 V of load
-Vsg. Stronger loads than that cut the gain below one and the ring stops (0.8 V of Vsg at
-tt, 0.7 V at ff_hot).
+With 2 um secondary PMOS the ring ran at 1.94 GHz at tt with 0.35 V of load Vsg (ring delay
+table of `make tables` on that sizing, before the table's crossing fix below, whose error
+only shows at strong load drive), so no control voltage could reach 1.8 GHz. The secondary
+pair is now 1 um, the same as the latch, and the current table spans 1.41 to 3.45 GHz at tt
+over 0.35 to 0.75 V of load Vsg. Stronger loads than that cut the gain below one and the
+ring stops (0.75 V of Vsg at ff_hot in the same table).
 
 ### Converter range
 
 The first converter (8 kohm degeneration, 6 uA floor) put 0.6 V control at 1.8 GHz at tt
 and 1.0 V at 2.3 GHz. The degeneration is now 10 squares of rppd (about 3 kohm) and the
 floor an eighth of the mirror reference (12.5 uA), giving 1.65, 1.95 and 2.61 GHz at 0.2,
-0.6 and 1.0 V (scratch sweep of the tune deck at tt).
+0.6 and 1.0 V. These three figures are from a sweep of the tune deck at tt made outside the
+project and not kept; the tune bench in CI gives 1.694 and 2.655 GHz at the two ends and the
+wake bench 1.993 GHz at 0.6 V, after the dummy loads were brought to the buffer's input size.
 
 ### Frequency spread over corners
 
