@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb bias_noise
 LAYOUT := build/layout/ring_core.gds
 
-.PHONY: all setup sequencer tables test blocks run plots check clean layout rules
+.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model
 
 all: sequencer
 
@@ -38,9 +38,24 @@ test: setup
 blocks: setup sequencer $(LAYOUT)
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-# the whole macro waking at tt
+# the whole macro waking at tt, at the earliest reference phase
 run: setup sequencer $(LAYOUT)
-	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0
+	@echo "make run: simulating wimclockring (ring core as extracted) waking at tt, enable 18 ns after a clk_ref edge"
+	@echo "make run: one ngspice run of about 10 minutes on one core, printing settle_ns, ready_ns,"
+	@echo "make run: ready_margin_ns, clock_ghz, clock_swing_pct and bias_settle_ns when it ends"
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 --at enable_delay_ns=18
+
+# sequencer logic bench on the RTL and the gate netlist
+logic:
+	$(PYTHON) benches/logic.py
+
+# the sequencer through the stock OpenROAD flow, with DRC and slacks at slow and fast
+flow:
+	$(PYTHON) benches/flow.py
+
+# ring model parameters from block runs, and the model against the ring, at tt
+model: setup $(LAYOUT)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # ring core layout from its netlists, with the kit's PCells written by KLayout's Python ($PYTHON_EXE)
 layout: $(LAYOUT)

@@ -38,7 +38,7 @@ XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=7
 Vbuffer buffer 0 0.3
 Vconverter converter 0 0.3
 XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=24u l=2u ng=8 ad=4.56p as=5.1p pd=28.56u ps=32.6u
 
 .control
 set num_threads=1

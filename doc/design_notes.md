@@ -455,11 +455,84 @@ from load_gate, within the 20 ns converter settling budget, which rules out a pl
 capacitor on load_gate. This is attempt 1 on the phase-noise budget; the row itself waits
 for the model.
 
-## Phase-noise model (not built yet)
+## Ring model
 
-The phase-noise estimate will add, to the stage noise of the Leeson-form expression, the
-noise that the shared bias puts on all four stages at once: the .noise output at tail_bias
-and at load_gate at 10 MHz, each multiplied by the frequency sensitivity to that node that
-the model measures from the transistors. The mirror and converter are to be sized against
-that total together with the 60 ns settling budget, because filtering tail_bias later would
-break the settling.
+The model (python/wimclockring/model.py) takes equation 8 of the reference paper ("Design of
+Low Power Delay Cell for Wide Tuning Voltage Controlled Oscillator for Frequency Synthesis
+Applications", section IV), f = Iss / (2N Vsw C), and its equation 3 (section III) for the
+1/df^2 phase noise. The model bench (benches/model.py) gets the parameters at each corner
+from one schematic delay cell driven by two sine phases, the secondary 45 degrees ahead of
+the primary, and loaded by the two cells that it drives in the ring, with their dummy gates
+and with every capacitor of the extracted core placed between the nodes that carry the
+phases of its two ring nets. The drive's frequency is searched until it equals 1 / (8 td),
+and its levels follow the cell's own output levels. The cell's delay, mean tail current,
+output swing and steepest edge are read at five control voltages, at the three rail levels
+and at the three temperatures of the corners. C is fixed at mid control, so the model holds
+the driven cell's frequency at 0.6 V by construction, and its figure of agreement is that
+cell against the whole drawn ring on the same bias. eta is the stage delay over the swing's
+transition time at the steepest slope. The stage noise comes from .noise of one cell held at
+its balanced crossing, as the noise current between its outputs at 1 GHz (above the flicker
+corner) over that of two resistors of Vsw / Iss. The shared terms are those of the
+bias_noise deck, which the bench runs as it is.
+
+### Driven chain unlike the ring
+
+The first model bench read a chain of cells driven by sines. With one shaping cell and the
+wiring of the drawn core summed onto each output as a grounded capacitor (19.3 fF a net), it
+read 73.2 ps of stage delay at tt, 1.707 GHz against 2.052 GHz for the drawn ring, so the
+model was 16.8 % low. Hand runs of the chain deck at tt found two causes. The schematic ring
+with 17.4 fF grounded on each phase ran at 1.919 GHz against 2.054 GHz drawn, so the
+coupling between phases counts far less than its sum, and the wiring is now placed by phase.
+With no wiring the chain read 2.469 GHz against 2.571 GHz for the schematic ring, and a second
+shaping cell brought it to 2.547 GHz. That chain agreed within 0.08 % at tt and ff_cold but
+missed by 6.2 % at ss_cold and 2.1 % at ss_hot (model bench at the five corners). Hand runs at
+ss_cold showed why: the delays along the chain alternated between about 80 and 97 ps from cell
+to cell, and the cell under test read 1.455 to 1.582 GHz with the drive's amplitude and the
+number of shaping cells, against 1.495 GHz for the ring. A chain has no loop to make its cells
+equal. The bench now drives the cell under test directly, through 200 ohm, with sine levels
+that follow its own output, and hand runs of that bench read 2.031, 1.494, 1.501, 2.666 and
+2.452 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot against 2.047, 1.495, 1.516, 2.746 and
+2.618 GHz for the ring (0.8, 0.1, 1.0, 2.9 and 6.3 % low). Two more drives were tried by hand
+and not kept. A drive that copies the cell's own output waveform, one and two stage delays
+ahead, read 4.0 to 4.6 % low at tt, ss_cold, ff_cold and ff_hot through 10 ohm and 4.2 to
+4.8 % low through 200 ohm, and 3.8 % high at tt with no wiring against the schematic ring. With the
+placed wiring the copied drive slows the cell by 27 % at tt, where the drawn core slows the
+ring by 20 %, and without it the stiff copy runs fast, which points at the wiring placement
+and at the missing kick of the cell's gate-drain capacitance into the stage before it. Neither
+was mended. The sine through 200 ohm lands nearest and stays 6.3 % low at ff_hot.
+
+### Model against a ring on another reference
+
+The first model bench also compared the chain, biased through the kit PMOS reference of the
+tune bench, with the ring of the bias_noise deck, which runs on an ideal 100 uA. The PMOS
+reference gives 77 uA at ss_hot and 127 uA at ff_cold (bias_mirror_tb), so the model read
+7.7 % low at ss_hot and 8.5 % high at ff_cold. The bench now runs the ring on the same bias
+text as the stage, and keeps the bias_noise deck for its noise densities and sensitivities.
+
+### Phase noise, attempt 1
+
+The model bench of the two-cell chain, on the first converter, puts the stages at -111.25
+dBc/Hz at 10 MHz at tt (eta 0.82 and noise factor 8.1 from the block runs), inside their
+-109 dBc/Hz budget, but the converter's share on load_gate is -100.91 dBc/Hz and the estimate
+is -100.52 dBc/Hz, past the -105 dBc/Hz limit. The other corners give -99.95 (ss_hot),
+-100.57 (ss_cold), -103.26 (ff_cold) and -100.39 dBc/Hz (ff_hot), with load_gate at -100.37
+to -104.41 dBc/Hz (`signoff sim signoff/wimclockring.toml model` at the five corners). The cause is the converter noise
+found for the design review: its noise current reaches all eight loads, which copy six times
+its diode, and the ring moves about 5 GHz/V with load_gate. Scaling the whole converter by k
+at the same current density keeps load_gate, and so the tuning, where it is, and lowers both
+its thermal and its flicker noise voltage on load_gate by 10 log k. Attempt 2 scales it by 8.
+
+### Phase noise, attempt 2
+
+Every converter device is eight times its first size at the same current density: the diode
+16 um, the transconductor 8 um / 1 um, the rppd 4 um wide (1.25 squares), the sleep cut 32 um
+and the floor 24 um / 2 um (300 uA). The tune bench at tt reads 1.7845 and 2.5346 GHz at the
+two control ends, against 1.785 and 2.541 GHz before, the converter bench at tt draws 404 uA at
+0.6 V control and 9.8 nA asleep, and the sleep bench at ff_hot reads 6.75 uA against 6.28 uA
+before. The model bench puts load_gate at -108.60 (ss_hot) to -112.83 dBc/Hz (ff_cold), and
+the estimate at -106.08 (ff_hot) to -107.84 dBc/Hz (ff_cold), which meets the -105 dBc/Hz
+limit at every corner but not the -110 dBc/Hz stretch (`signoff sim signoff/wimclockring.toml
+model` at the five corners, with the bench of the final model). The converter's own row,
+-115 dBc/Hz on load_gate, stays unmet by 6 dB: the thermal and flicker shares fall as 10 log k,
+so it would take about four times the converter's 0.4 mA again, or a lower ring sensitivity
+to load_gate.
