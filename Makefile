@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb bias_noise
 LAYOUT := build/layout/ring_core.gds
 
-.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model
+.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves
 
 all: sequencer
 
@@ -67,12 +67,26 @@ $(LAYOUT): layout/ring_core.py layout/pcells.py spice/ring_core.spice spice/dela
 rules: $(LAYOUT)
 	$(PYTHON) layout/check_rules.py $(LAYOUT) ring_core --strict
 
-# document plots from the tables and the tt wake run
-WAKE_DATA := build/signoff/wimclockring.sim.wake/spec/wake/tt_enable_delay_ns_18/wake.txt
+# datasheet curves at the five corners, two runs at a time
+# signoff sim exits 1 because pushing misses its rows, so make goes on, and plot_curves
+# refuses any pushing run that stopped early
+CURVE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
-plots: tables run $(LAYOUT)
+curves: setup $(LAYOUT)
+	$(SIGNOFF) sim $(CONFIG) tuning_curve --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/tuning_curve
+	-$(SIGNOFF) sim $(CONFIG) pushing --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/pushing
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_curves.py --tuning build/curves/tuning_curve --pushing build/curves/pushing
+
+# document plots from the tables, the tt wake run, the curves and the model runs of the last
+# signoff run (make check)
+WAKE_DATA := build/signoff/wimclockring.sim.wake/spec/wake/tt_enable_delay_ns_18/wake.txt
+MODEL_RUNS := build/signoff/wimclockring
+
+plots: tables run curves $(LAYOUT)
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_results.py --tables build/tables --wake $(WAKE_DATA)
+	$(PYTHON) scripts/plot_model.py --model $(MODEL_RUNS) --tuning build/curves/tuning_curve
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(LAYOUT) -rd png=doc/ring_core_layout.png
 
 # what CI runs
