@@ -80,7 +80,7 @@ curves: setup $(LAYOUT)
 
 # document plots from the tables, the tt wake run, the curves and the model runs of the last
 # signoff run (make check)
-WAKE_DATA := build/signoff/wimclockring.sim.wake/spec/wake/tt_enable_delay_ns_18/wake.txt
+WAKE_DATA := build/signoff/wimclockring.sim.wake/spec/wake/tt_enable_delay_ns_18.0/wake.txt
 MODEL_RUNS := build/signoff/wimclockring
 
 plots: tables run curves $(LAYOUT)

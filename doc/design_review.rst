@@ -29,8 +29,8 @@ the run that made them (see the results table in the README for the runs).
      - sleep bench; wake bench at every corner, printing ring_start_ns; ring_core_tb,
        printing hold_release_ns
      - Built. The hold lets go 7.2 to 10.9 ns after run on ring_core_tb over the corners
-       with the drawn core, and the clock settles in 44.9 to 77.9 ns at every corner with
-       no step (CI run). Asleep the macro draws 6.28 uA at ff_hot (CI run).
+       with the drawn core, and the clock settles in 47.8 to 82.8 ns at every corner with
+       no step (CI run). Asleep the macro draws 6.75 uA at ff_hot (CI run).
    * - 2
      - Buffer parked with stage 4 at VDD: a pair output parked low drags its mirror on,
        and the weak cross-coupled inverters fight the chain.
@@ -54,9 +54,10 @@ the run that made them (see the results table in the README for the runs).
      - ready_margin
      - Early case at enable_delay_ns 18, late case at 0.5, both rows with a 2 ns guard.
        The logic bench sweeps the enable phase.
-     - wake rows at both phases; logic bench (not built yet)
+     - wake rows at both phases; logic bench
      - Wake rows built. Enable 0.6 ns before an edge is still caught at ss_hot on the
-       sequencer bench.
+       sequencer bench. The logic bench sweeps the enable phase in 0.1 ns steps on the RTL
+       and the gate netlist with no failure (row logic_bench, 0 failures, CI run).
    * - 5
      - Headroom at ss_cold with 1.08 V: the primary pair is left almost no overdrive, so
        the ring caps near 2.0 GHz.
@@ -64,8 +65,8 @@ the run that made them (see the results table in the README for the runs).
      - Stack closed at ss_cold from the tables, tail may touch its knee at the crossing,
        swing set by what the secondary PMOS needs.
      - tune bench at ss_cold, printing tail_vds_v
-     - Out of reach on this stage. At ss_cold the stage-1 tail's Vds falls to 0.130 V at
-       1.0 V control against a Vdsat of 0.29 V, and f_high is 1.90 GHz on the drawn core
+     - Out of reach on this stage. At ss_cold the stage-1 tail's Vds falls to 0.129 V at
+       1.0 V control against a Vdsat of 0.29 V, and f_high is 1.898 GHz on the drawn core
        (CI run). tuning_high stands pending after three attempts (design notes, Stage
        rework).
    * - 6
@@ -77,7 +78,7 @@ the run that made them (see the results table in the README for the runs).
      - pushing bench, printing tail_ua_108 and tail_ua_132
      - Out of reach on this stage. An sg13_lv NMOS has an Early voltage of 3 to 8 V at any
        length. The kept stage's tail carries 502 uA at 1.08 V and 648 uA at 1.32 V at tt,
-       and pushing is 89.3 %/V there and 98.0 %/V at worst (CI run). Holding the tail current still
+       and pushing is 89.6 %/V there and 98.5 %/V at worst (CI run). Holding the tail current still
        with a rail-following cascode (attempt 2) left pushing at 126 to 220 %/V, so the
        delay follows the pull-ups and the swing. Pending after three attempts.
    * - 7
@@ -85,9 +86,10 @@ the run that made them (see the results table in the README for the runs).
      - ready_margin
      - iref 100 uA, at most 6 pF on tail_bias, K from the measured settling.
      - wake bench, printing bias_settle_ns
-     - Built. About 5.5 pF on tail_bias. bias_settle_ns is 50.0 to 83.1 ns in the macro
-       over the corners, past the 60 ns budget at tt and the slow and hot corners, yet the
-       clock settles in 44.9 to 77.9 ns and ready follows by 84.6 ns or more (CI run).
+     - Built. About 5.5 pF of tails on tail_bias, and the converter's floor devices, now
+       24 um by 2 um, load it further. bias_settle_ns is 51.4 to 86.6 ns in the macro over the
+       corners, past the 60 ns budget at tt and the hot corners, yet the clock settles in
+       47.8 to 82.8 ns and ready follows by 79.7 ns or more (CI run).
    * - 8
      - Converter at the top of the range at ss_cold: the transconductor leaves
        saturation once load_gate drops below vctrl less Vtn.
@@ -121,15 +123,14 @@ the run that made them (see the results table in the README for the runs).
      - The model must add the .noise of tail_bias and of load_gate, each times its
        measured frequency sensitivity, and the mirror and converter are sized against
        that total together with the settling budget.
-     - bias_noise bench (estimate from .noise); model bench (not built yet)
-     - Holds, and the larger term is load_gate. On the drawn core the bias_noise bench
-       reads 18 to 22 nV/rtHz on load_gate at 10 MHz against 4.8 to 6.8 GHz/V of
-       sensitivity, so the converter alone gives -100.4 (ss_hot) to -104.4 dBc/Hz
-       (ff_cold), past the limit before any stage noise, while tail_bias gives -114.7
-       (ff_cold) to -135.0 dBc/Hz (CI run). Both shares are now the project's own rows,
-       and both stand pending: tail_bias, met with the 12.5 uA floor, fails at ff_cold
-       since the tripled floor, where the ring's sensitivity to tail_bias rose to
-       4.85 GHz/V (design notes, Tail-bias noise lost with the tripled floor).
+     - bias_noise deck (estimate from .noise), run inside the model bench at every corner
+     - Holds, and the larger term is load_gate. With the first converter the load_gate
+       share was -100.4 (ss_hot) to -104.4 dBc/Hz (ff_cold) and the estimate -99.95 to
+       -103.26 dBc/Hz. The converter is now eight times its first size at the same current
+       density, which puts load_gate at -108.60 (ss_hot) to -112.83 dBc/Hz (ff_cold) and the estimate at
+       -106.08 (ff_hot) to -107.84 dBc/Hz, inside the
+       limit at every corner (CI run). The own rows load_gate_noise (-115) and
+       tail_bias_noise (-118, -114.83 dBc/Hz at ff_cold) stand pending.
    * - 12
      - Extracted pushing, duty and one end of the tuning range are never judged when
        the drawn core carries a single row, so wiring capacitance or unequal p and n
@@ -187,19 +188,23 @@ the run that made them (see the results table in the README for the runs).
      - Stages -109, converter -115, tail_bias -118 dBc/Hz, adding to -107.6; the
        converter's 12 dB from current, length, a lower diode-to-load ratio and a lower
        sensitivity.
-     - bias_noise bench at every corner, rows load_gate_noise and tail_bias_noise;
-       model bench (not built yet)
-     - Rows built, both unmet: load_gate_noise at -100.4 dBc/Hz and tail_bias_noise at
-       -114.7 dBc/Hz at worst (CI run). Both stand pending, as does phase_noise with the
-       model.
+     - model bench at every corner: rows phase_noise, load_gate_noise and tail_bias_noise
+     - phase_noise met at -106.08 dBc/Hz (ff_hot) at worst with the converter scaled by 8; its stretch
+       (-110) is not. The stages give -109.77 to -111.91 dBc/Hz, inside their -109
+       budget, while the converter gives -108.60 to -112.83 and tail_bias -114.83 to -135.10
+       dBc/Hz, both above their budgets (CI run).
    * - 17
      - The model's frequency expression disagreed with the plan's delay formula, so a
        node capacitance from a block run would leave the model 21 to 31 % low.
      - model_agreement
      - C in the model is the effective switched capacitance from a single delay_cell
        transient driven and loaded as in the ring.
-     - model bench at every corner (not built yet)
-     - Not built yet, pending with the model.
+     - model bench at every corner (model_agreement)
+     - Built, C from one delay cell driven by sines and loaded as in the ring, with the
+       drawn wiring placed by phase. The model agrees within 1.11 % at tt, ss_hot
+       and ss_cold and misses by 3.07 % at ff_cold and 6.37 % at ff_hot (CI run). A driven chain of cells was
+       worse (16.8 % at tt, 6.2 % at ss_cold), because a chain has no loop to make its cells
+       equal. model_agreement stands pending after three attempts.
    * - 18
      - Tails saturated at 1.08 V need 6 to 10 times the first cut's width and 30 to 50 pF
        on tail_bias, which 100 uA of iref cannot slew in 60 ns.
@@ -218,7 +223,7 @@ the run that made them (see the results table in the README for the runs).
        the clock's settling at every corner.
      - wake rows at both reference phases
      - Does not arise, because no boost is built and the tails are unchanged. K stays 9,
-       and ready follows settling by 84.6 ns or more at every corner (CI run).
+       and ready follows settling by 79.7 ns or more at every corner (CI run).
    * - 20
      - Wider tails leak asleep (about 4.8 uA more at ff 105 C), and a boost enabled as
        "not yet at the level" fights the tail_bias park asleep.
@@ -227,4 +232,58 @@ the run that made them (see the results table in the README for the runs).
      - sleep bench at ff_hot; logic bench with short enable pulses
      - Does not arise, because the tails are unchanged and no boost is built. The new
        bias detector in ring_core draws nothing asleep, since tail_bias is parked at VSS,
-       and the macro draws 6.28 uA at ff_hot asleep (CI run).
+       and the macro draws 6.75 uA at ff_hot asleep (CI run).
+
+Findings of the model and sequencer work
+----------------------------------------
+
+These findings come from the runs of the model bench, the logic bench and the flow, not
+from a review round. Each changes the plan as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Finding
+     - Severity
+     - Change to the plan
+     - Test or run
+     - Status now
+   * - 21
+     - The converter's noise on load_gate gave -100.4 to -104.4 dBc/Hz, past the -105
+       dBc/Hz phase-noise limit on its own, and no filter fits the 20 ns settling.
+     - phase_noise
+     - The converter is scaled by 8 at the same current density (0.4 mA at 0.6 V control
+       instead of about 50 uA), which keeps the tuning and cuts its noise by 9 dB.
+     - model bench at every corner; tune, sleep, pushing and wake rows
+     - Built. Power 4.359 mW at tt (3.917 mW before), sleep 6.75 uA at ff_hot (6.28 uA
+       before), wake_settle 82.8 ns at ss_hot (77.9 ns before) (CI run).
+   * - 22
+     - The benches feed iref from a kit PMOS with a fixed gate, which gives 77 to 127 uA
+       over the corners, so a model compared with a ring on an ideal 100 uA read 7 to 9 %
+       off at ss_hot and ff_cold.
+     - model_agreement
+     - The model bench runs the stage and the ring on the same bias text. The iref spread
+       is stated in the datasheet.
+     - model bench at every corner
+     - Built.
+   * - 23
+     - The model takes its tail current from the mirror's copy, and no row guarded that
+       copy, so a mirror slip would move every model figure unseen.
+     - model rows
+     - Own row mirror_copy on bias_mirror_tb (within 10 % of 7.5 x iref at every corner),
+       with the planted fault weak_tail (reference at 0.5 um).
+     - bias_mirror_tb at every corner; fault weak_tail
+     - Built. -6.05 to 3.29 % over the corners, and weak_tail reads -41.6 to -51.1 %
+       (CI run).
+   * - 24
+     - The routed sequencer alone fails the kit's minimum-density rules, since a block of 22
+       cells has no metal fill.
+     - flow_drc
+     - Density is left to the tile that places and fills the block; the flow's DRC runs the
+       kit's deck without its density rules, and says so.
+     - flow bench
+     - Built. 0 violations, setup slack 0.208 ns at slow, hold slack 0.127 ns at fast
+       (CI run).
+

@@ -23,51 +23,62 @@ reference raises ready after a fixed count of reference edges. The ring core is 
 
 ## Results
 
-The ring core is drawn, and every figure of the main configuration is simulated with
-Magic's capacitance extraction of the core inside the schematic of the other blocks
-(transistors with junction areas, and estimated wires outside the core). The stage gain
-comes from one schematic delay_cell, and no figure comes from the model yet. The runs,
-all on 2026-12-25:
+doc/datasheet.md is the user guide for a PLL integrator, with every row, the curves and the
+wake sequence. The ring core is drawn, and every figure of the main configuration is
+simulated with Magic's capacitance extraction of the core inside the schematics of the other
+blocks (transistors with junction areas, and estimated wires outside the core). Phase noise
+and model agreement come from the Python model, whose parameters come from block runs at the
+same corner. The runs, all on 2026-12-25:
 
-- CI: `.ci/run` on a clean clone of commit 4802fdd (and of 21b3099 before it, with the same
-  figures), which draws the core and runs
-  `signoff run` on signoff/ring_core.toml (SIGNOFF PASS) and on
-  signoff/wimclockring.toml (SIGNOFF OPEN, with the rows of signoff/pending unmet or not
-  built), over every corner and 16 mismatch samples.
+- CI: `.ci/run` on a clean clone of commit 5d11c69, which draws the core and runs
+  `signoff run` on signoff/ring_core.toml (SIGNOFF PASS) and on signoff/wimclockring.toml
+  (SIGNOFF OPEN, with the rows of signoff/pending unmet), over every corner and 16 mismatch
+  samples.
+- curves: the two runs of `make curves` (tuning_curve and pushing at the five corners) on
+  the same design.
 - attempts: the stage attempts 2 and 3 of the design notes (Stage rework), on the
   schematic, with `signoff sim` of the tune and pushing benches at all five corners.
 
 | figure | limit | value | corner | run | from |
 |---|---|---|---|---|---|
-| function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 2.008 GHz | tt | CI | extracted core |
-| function_corners, clk_out swing | at least 90 % | 99.97 % (least) | all five | CI | extracted core |
-| tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.785 GHz, but 2.443 GHz at ff_cold (unmet) | tt, worst ff_cold | CI | extracted core |
-| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.541 GHz, but 1.829 GHz at ss_hot (unmet) | tt, worst ss_hot | CI | extracted core |
+| function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 2.006 GHz | tt | CI | extracted core |
+| function_corners, clk_out swing | at least 90 % | 99.94 % (least) | all five | CI | extracted core |
+| tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.785 GHz, but 2.442 GHz at ff_cold (unmet) | tt, worst ff_cold | CI | extracted core |
+| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.535 GHz, but 1.826 GHz at ss_hot (unmet) | tt, worst ss_hot | CI | extracted core |
 | tuning_high at ss_hot, best attempt | at least 2.2 GHz | 2.266 GHz (attempt 2, not kept: duty_high 55.6 %) | ss_hot | attempts | schematic |
-| duty_low, duty_high | 45 to 55 % | 49.61 to 51.59 % | all five | CI | extracted core |
-| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 48.67 to 52.20 % | tt | CI | extracted core |
-| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.703 to 1.880 GHz (unmet), 2.401 to 2.701 GHz | tt | CI | extracted core |
-| pushing | at most 10 %/V | 89.3 %/V, worst 98.0 %/V at ss_cold (unmet) | all five | CI | extracted core |
-| power at 2.0 GHz | at most 7 mW | 3.917 mW | tt | CI | extracted core |
-| wake_settle | at most 250 ns | 77.9 ns (worst, ss_hot) | all five | CI | extracted core |
+| duty_low, duty_high | 45 to 55 % | 49.63 to 51.61 % | all five | CI | extracted core |
+| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 48.69 to 52.22 % | tt | CI | extracted core |
+| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.732 to 1.838 GHz (unmet), 2.434 to 2.636 GHz | tt | CI | extracted core |
+| pushing | at most 10 %/V | 89.6 %/V, worst 98.5 %/V at ss_cold (unmet) | all five | CI | extracted core |
+| power at 2.0 GHz | at most 7 mW | 4.359 mW | tt | CI | extracted core |
+| wake_settle | at most 250 ns | 82.8 ns (worst, ss_hot) | all five | CI | extracted core |
 | wake_ready | at most 248 ns | 180.0 ns (worst, ss_cold) | all five | CI | extracted core |
-| ready_margin | at least 2 ns | 84.6 ns (least, ss_hot) | all five | CI | extracted core |
-| sleep_current | at most 10 uA | 6.28 uA | ff_hot | CI | extracted core |
-| stage_balance (own row), stage delay spread | at most 12 % | 7.71 % (worst, ss_cold) | all five | CI | extracted core |
-| stage_gain (own row), primary gain of one stage | at least 2 | 3.45 (least, ff_hot) | all five | CI | schematic stage |
-| search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.05 % at tt, 12.95 % at ff_cold (unmet) | all five | CI | extracted core |
-| load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -100.9 dBc/Hz, worst -100.4 at ss_hot (unmet) | all five | CI | .noise estimate, extracted core |
-| tail_bias_noise (own row), at 10 MHz | at most -118 dBc/Hz | -126.8 dBc/Hz, worst -114.7 at ff_cold (unmet) | all five | CI | .noise estimate, extracted core |
+| ready_margin | at least 2 ns | 79.7 ns (least, ss_hot) | all five | CI | extracted core |
+| sleep_current | at most 10 uA | 6.75 uA | ff_hot | CI | extracted core |
+| phase_noise at 10 MHz | at most -105 dBc/Hz | -107.05 dBc/Hz, worst -106.08 at ff_hot | all five | CI | model estimate |
+| phase_noise, stretch | at most -110 dBc/Hz | -106.08 dBc/Hz (not met) | ff_hot | CI | model estimate |
+| model_agreement, at 0.6 V control | at most 3 % | 1.11 % at tt, 6.37 % at ff_hot (unmet) | all five | CI | model and extracted core |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 | | CI | RTL and gate netlist |
+| flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) | | CI | routed sequencer |
+| stage_balance (own row), stage delay spread | at most 12 % | 7.86 % (worst, ss_cold) | all five | CI | extracted core |
+| stage_gain (own row), primary gain of one stage | at least 2 | 3.48 (least, ff_hot) | all five | CI | schematic stage |
+| mirror_copy (own row), tail against 7.5 x iref | -10 to 10 % | -6.05 % (worst, ff_hot) | all five | CI | schematic mirror |
+| search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.05 % at tt, 12.97 % at ff_cold (unmet) | all five | CI | extracted core |
+| load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -109.22 dBc/Hz, worst -108.60 at ss_hot (unmet) | all five | CI | .noise estimate, extracted core |
+| tail_bias_noise (own row), at 10 MHz | at most -118 dBc/Hz | -126.93 dBc/Hz, worst -114.83 at ff_cold (unmet) | all five | CI | .noise estimate, extracted core |
 | ring core DRC, LVS | no error, matched | 0 errors, matched | | CI | layout |
 | ring core area | 2000 um2 budget | 2102 um2, 5 % over the budget | | CI | layout |
 | ring_frequency (own row of the drawn core) | 0.7 to 3.0 GHz | 0.862 to 2.261 GHz | all five | CI | extracted core |
 | LU.b and wide-metal spacing (make rules) | no violation | 0 and 0, farthest N+ 13.1 um from a tie | | CI | layout |
-| phase_noise, model_agreement | -105 dBc/Hz, 3 % | not built yet | | | model |
 
-The planted faults are caught: wrap_polarity by stage_balance at four of the five corners
-(11.9 to 15.1 %), and missing_tie by the kit's LU.b in drc. The main curves are in
-doc/wake_tt.png (the tt wake of the CI run), doc/ring_frequency.png (the ring delay table of `make tables`) and
-doc/ring_core_layout.png (the drawn core, written by scripts/plot_layout.py).
+The planted faults are caught: weak_tail by mirror_copy at every corner (-41.6 to -51.1 %),
+early_ready by logic_bench (4120 failures), wrap_polarity by stage_balance at every corner
+(12.3 to 15.2 %), and missing_tie by the kit's LU.b in drc. The main curves are in doc/: the
+tt wake of the CI run (wake_tt.png), frequency against vctrl and against VDD from the curves
+runs (tuning_curves.png, pushing_curve.png), the model against the transistors and the phase-
+noise estimate from the CI run's model parameters (model_frequency.png, phase_noise.png), the
+ring delay table of `make tables` (ring_frequency.png) and the drawn core
+(ring_core_layout.png).
 
 ## Sign-off
 
@@ -75,27 +86,38 @@ The project needs `signoff`, the sign-off command installed on the build machine
 tool, not part of this project. `signoff run signoff/ring_core.toml` holds the drawn core to
 the kit's DRC deck, netgen LVS and one row of its own bench, and plants the missing_tie
 fault. `signoff run signoff/wimclockring.toml` simulates every bench at the five corners and
-the fixed-seed mismatch samples, with the ring core as Magic's extraction, holds each figure
-to the specification's limits, and plants the wrap_polarity fault. Only a last line of
+the fixed-seed mismatch samples, with the ring core as Magic's extraction, runs the model
+bench, the sequencer's logic bench and its OpenROAD flow, holds each figure to the
+specification's limits, and plants the wrap_polarity, weak_tail and early_ready faults. Only a last line of
 SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools and the PDK in place
-(ngspice, Yosys, KLayout with its Python as $PYTHON_EXE, Magic, netgen, signoff, PDK_ROOT
-holding ihp-sg13g2):
+(ngspice, Yosys, Icarus Verilog 13, OpenROAD with its flow scripts in $FLOW_HOME, KLayout
+with its Python as $PYTHON_EXE, Magic, netgen, signoff, PDK_ROOT holding ihp-sg13g2):
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages, builds the sequencer netlist and simulates the whole macro waking at tt, printing its figures |
+| `make run` | installs the Python packages, builds the sequencer netlist and the ring core, and simulates the whole macro waking at tt with enable 18 ns after a clk_ref edge (one ngspice run of about 10 minutes), then prints settle_ns, ready_ns, ready_margin_ns, clock_ghz, clock_swing_pct and bias_settle_ns |
 | `make check` | what CI runs: rebuilds the sequencer netlist and checks it against the committed one, draws the ring core and measures its rules, runs pytest, then `signoff run` on both configurations and prints signoff/pending |
 
-Other targets: `make layout` draws build/layout/ring_core.gds, `make rules` runs the
-project's LU.b and wide-metal measurement on it and fails on any violation, `make tables`
-sweeps the gm/ID and ring delay tables into build/tables, `make blocks` runs each block's
-own bench and the bias_noise estimate at tt, `make plots` redraws the three pictures in
-doc/, and `make test` runs pytest alone. CI runs
-`.ci/run`, which installs what the build uses and calls `make check` with an empty HOME.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make model` | the model bench at tt: block runs, the model's parameters and its figures against the drawn ring |
+| `make logic` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist |
+| `make flow` | the sequencer through the stock OpenROAD flow, with the flow's and the kit's DRC and STA at slow and fast |
+| `make curves` | the tuning_curve bench at the five corners, for the datasheet |
+| `make plots` | redraws every picture in doc/ from the last runs (see doc/datasheet.md) |
+| `make layout`, `make rules` | draws build/layout/ring_core.gds, and measures LU.b and the wide-metal spacing on it |
+| `make tables` | sweeps the gm/ID and ring delay tables into build/tables |
+| `make blocks` | each block's own bench and the bias_noise estimate at tt |
+| `make test` | pytest alone |
+
+CI runs `.ci/run`, which installs what the build uses and calls `make check` with an empty
+HOME.
 
 ## Ports
 
@@ -118,20 +140,24 @@ doc/, and `make test` runs pytest alone. CI runs
 | rtl/wake_sequencer.sv | sequencer RTL (COUNT = 9) |
 | scripts/ | Yosys script, the writer of spice/wake_sequencer.spice, and the plot scripts |
 | layout/ | the ring core layout script, its PCell writer, and the LU.b and wide-metal rule script |
-| benches/ | ngspice decks, their Python post-scripts and the pushing trim search |
-| python/wimclockring/ | measurements from wrdata files, and the gm/ID and delay tables |
-| tests/ | pytest of the measurements, the rule script and the bench copies, and the planted faults |
+| benches/ | ngspice decks, their Python post-scripts, the pushing trim search, the model bench, and the logic and flow benches |
+| python/wimclockring/ | the ring model, measurements from wrdata files, and the gm/ID and delay tables |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, SDC and STA script |
+| tests/ | pytest of the model, the measurements, the rule script, the benches and the bench copies; tests/logic with the sequencer's testbenches; the planted faults |
 | signoff/ | the two configurations, the copy of the specification's limits, and the pending list |
-| doc/ | design notes, the design review table, the plots, and doc/trials with the patches of the stage attempts that were not kept |
+| doc/ | the datasheet, design notes, the design review table, the plots, and doc/trials with the patches of the stage attempts that were not kept |
 
-Python packages: numpy, pytest and gdstk (requirements.txt), and matplotlib for `make plots`
+Python packages: numpy, pytest and gdstk (requirements.txt), and matplotlib for `make plots` and `make curves`
 only. The kit's PCells are written by KLayout's own Python ($PYTHON_EXE, /opt/eda/bin/python3
 by default).
 
-CI is not held within the 30-minute aim. On 8 cores, with the drawn core, it took 32.9
-minutes and 237 CPU minutes on a clean clone of commit 4802fdd, and 29.7 minutes and 213
-CPU minutes on commit 21b3099, both on 2026-12-25 with the same figures; two earlier runs
-took 34 and 51 minutes. At 237 CPU minutes a machine with 2 cores would need about two
-hours. The tt wake deck wrote 67 930 time points, and under a full machine a wake deck
-took 7 to 14 minutes on one thread. The split is in doc/design_notes.md (CI time with the
-drawn core), and the time stands in signoff/pending as ci.time.
+CI is not held within the 30-minute aim. On 8 cores it took 45.6 minutes and 253 CPU
+minutes on a clean clone of commit 5d11c69 on 2026-12-25, while other simulations shared the
+machine for about half of the run; the run before the model, on commit 4802fdd, took 32.9
+minutes and 237 CPU minutes. At 253 CPU minutes a machine with 2 cores would need over two
+hours. The split is in doc/design_notes.md (CI time with the model), and the time stands in
+signoff/pending as ci.time.
+
+The sequencer's flow needs $FLOW_HOME (OpenROAD-flow-scripts with its ihp-sg13g2 platform),
+and the logic bench needs Icarus Verilog 13, which reads the kit's stdcell models with
+-gno-specify; an older iverilog is refused.

@@ -3,8 +3,10 @@
 These notes keep each design failure met on the way, with its cause and its fix, and the
 runs made outside CI for the design review. Figures name the run that made them. Unless a
 run says otherwise, it is `signoff sim signoff/wimclockring.toml BENCH --corner CORNER --samples 0`
-on the schematic, on 2026-12-25. A figure marked CI run comes from the `.ci/run` that the
-README's results name, with the drawn core, unless it says that it is the first cut's.
+on the schematic, on 2026-12-25. A figure marked CI run comes from the `.ci/run` on a
+clean clone of commit 4802fdd, with the drawn core and the first converter, unless it names
+another run (the first cut's, or the run of 5d11c69 with the model and the converter scaled
+by 8, which the README's results name).
 
 ## First light
 
@@ -26,11 +28,13 @@ hold that replaces it is described under Failures and fixes.
 
 ### Sequencer count
 
-The count K stays at 9, because the tails and tail_bias are unchanged. With the start hold
-and the drawn core the clock settles 44.9 to 77.9 ns after enable (ss_hot slowest), and
-tail_bias is within 1 % after 50.0 to 83.1 ns, while ready comes at 162.2 to 180.0 ns, so
-ready follows settling by 84.6 ns or more (CI run, wake bench at both reference phases). A
-shorter count will be weighed against the corner and mismatch spread of settling.
+The count K stays at 9, because the tails are unchanged. With the start hold, the drawn
+core and the converter scaled by 8, whose floor devices add 24 um by 2 um of gate to
+tail_bias, the clock settles 47.8 to 82.8 ns after enable (ss_hot slowest), and tail_bias is
+within 1 % after 51.4 to 86.6 ns, while ready comes at 162.2 to 180.0 ns, so ready follows
+settling by 79.7 ns or more (CI run of 5d11c69, wake bench at both reference phases). Before
+the converter change the clock settled by 77.9 ns and ready followed by 84.6 ns. A shorter
+count will be weighed against the corner and mismatch spread of settling.
 
 ### CPU time of one wake deck
 
@@ -82,6 +86,17 @@ by about 10 % from run to run here, and the wake decks, 400 to 825 s each and 5 
 core-seconds in all in the 21b3099 run, are the larger half of it. ci.time stands in
 signoff/pending. Shortening them further means fewer or shorter wake decks, whose lengths
 and step follow the benches plan of the architecture.
+
+### CI time with the model
+
+The CI run of 5d11c69 took 45.6 minutes and 253 CPU minutes on 8 cores (`/usr/bin/time` of
+`.ci/run`), while other simulations, two ngspice runs at a time, shared the machine for
+about its first half. The model bench takes about 6.2 CPU minutes a corner (31 CPU minutes
+over five corners in a `signoff sim` run at five corners), of which about 3.5 are the
+bias_noise deck, and the bias_noise bench left CI when its two rows moved onto the model
+bench, which saves about 18 CPU minutes. The flow bench takes about 2 minutes on two cores,
+the logic bench a few seconds, and the weak_tail fault reruns bias_mirror_tb at five corners
+in well under a minute each. The ten wake decks stay the larger half of the CPU time.
 
 ## Stage rework for supply pushing
 
@@ -256,6 +271,15 @@ operating point. The common node is now a port of delay_cell, tied to the ring_c
 common1 to common4, which keep their names in the schematic and in the extraction.
 
 ## Failures and fixes
+
+### make run silent for 13 minutes
+
+`make run` ran the wake bench with both reference phases, two decks that printed nothing
+until both ended, 13 minutes on a fresh clone. It now runs the one phase that the document
+plots use (`--at enable_delay_ns=18`), says what it simulates and how long it takes before it
+starts, and names the figures that it prints. On a clean clone of 5d11c69 it took 10.0
+minutes and printed the CI run's tt figures (settle_ns 57.698, ready_ns 162.34, clock_ghz
+2.006). Its run folder is named tt_enable_delay_ns_18.0, which the plots target now reads.
 
 ### Start kick released in the middle of settling
 
@@ -455,6 +479,32 @@ from load_gate, within the 20 ns converter settling budget, which rules out a pl
 capacitor on load_gate. This is attempt 1 on the phase-noise budget; the row itself waits
 for the model.
 
+## Sequencer logic and flow
+
+The sequencer's testbench (tests/logic) runs in Icarus Verilog 13 on the RTL and on the Yosys
+gate netlist, with the kit's stdcell models and zero delays, around a model of the ring's
+settling at 77.9 ns (the worst before the converter change) and at the 150 ns budget. It
+sweeps the enable phase over a reference period in 0.1 ns steps, drives enable and reset_n
+pulses from 10 ps to 20 ns, enable falling at 16 points of the count and 600 random toggles
+from a fixed seed, 623 cases and 249 544 checks on each netlist, and finds no failure. The
+reset test finds no unknown output (CI run of 5d11c69). With enable and reset_n held low from
+time zero with no edge, the RTL's flops never clear in Icarus while the gate netlist's do,
+because an edge-triggered clear in the RTL needs an edge, so the reset test applies reset as
+an edge. The planted early_ready fault (the count four edges short) gives 4120 failures.
+
+flow/run_flow.sh takes the sequencer through the stock OpenROAD flow on ihp-sg13g2 to the
+final routed GDS with CORNERS = slow fast, the kit's own Liberty files (the platform's copies
+are an older revision), and the hand-placed cells kept as written. Slack is read by a STA
+script of its own on the final database, one Liberty at a time, with parasitics extracted
+again and scaled by 1.11 at slow and 0.89 at fast, and with the SDC's 5 % derate. The
+worst setup slack, 0.208 ns at slow, is the 1 ns bound on the asynchronous inputs into the
+clears and the clock gate, and the worst hold slack, 0.127 ns at fast, is a counter bit into
+ready (CI run of 5d11c69). The router reports no violation and the kit's KLayout deck finds
+none, run without its density rules. The block alone fails the minimum-density rules of
+Metal1 to TopMetal2 and the fill rules, because 22 cells carry no metal fill, and density is
+left to the tile that places and fills the block. The flow's make lvs runs no LVS on
+ihp-sg13g2 as installed, so the script stops before it.
+
 ## Ring model
 
 The model (python/wimclockring/model.py) takes equation 8 of the reference paper ("Design of
@@ -508,6 +558,19 @@ tune bench, with the ring of the bias_noise deck, which runs on an ideal 100 uA.
 reference gives 77 uA at ss_hot and 127 uA at ff_cold (bias_mirror_tb), so the model read
 7.7 % low at ss_hot and 8.5 % high at ff_cold. The bench now runs the ring on the same bias
 text as the stage, and keeps the bias_noise deck for its noise densities and sensitivities.
+
+### Planted mirror fault
+
+The planted fault weak_tail draws the mirror's reference at the cascode's 0.5 um instead of
+the tails' 2 um. The own row mirror_copy, which holds the copy within 10 % of 7.5 x iref at a
+0.3 V tail drain, catches it at every corner (-41.6 to -51.1 %, CI run of 5d11c69). The model
+moves with it. The model bench at tt on a copy with the patch applied reads a tail current of
+396.9 uA against 592.95 uA, 1.4914 GHz at mid control against 2.0238 GHz, and a phase-noise
+estimate of -103.85 dBc/Hz against -107.05 dBc/Hz, the tail_bias share rising to -105.24
+dBc/Hz (`signoff sim signoff/wimclockring.toml model --corner tt` on the patched copy). The
+first run on the patched copy stopped at 0.8 V control after 8 stage runs, still settling by
+0.5 ps a run, so the bench now allows 12, which leaves the good design's figures unchanged
+because every point there settles within 8.
 
 ### Phase noise, attempt 1
 
