@@ -6,6 +6,7 @@ Runs flow/run_flow.sh in a work folder ($SIGNOFF_DIR/orfs under signoff, build/f
                            extra rules, density left out) on the final GDS
     setup_slack_ns = X     worst setup slack at the slow corner (1.08 V, 125 C, RC x 1.11)
     hold_slack_ns = X      worst hold slack at the fast corner (1.32 V, -40 C, RC x 0.89)
+    density_violations = N markers of the kit's density rules, run alone on the final GDS
 The slacks come from flow/sta.tcl, one Liberty loaded at a time, with the SDC's 5 % derate.
 Exits non-zero when a step fails or a report or a number is missing.
 """
@@ -91,6 +92,17 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def klayout_run(work, name, kind, label):
+    """Markers and rules of one run_drc.py run, which must have ended and agree with its log."""
+    log = read(work / f"{name}.log")
+    if "Total DRC Run time" not in log:
+        raise ReportError(f"the {label} did not run to its end ({name}.log)")
+    markers, rules = klayout_markers(read(work / name / f"6_final_wake_sequencer_{kind}.lyrdb"))
+    if markers == 0 and "No DRC violations detected" not in log:
+        raise ReportError(f"{label} found no marker but did not pass ({name}.log)")
+    return markers, rules
+
+
 def figures(work):
     """(drc_violations, setup_slack_ns, hold_slack_ns) from the reports of a finished run in work."""
     for name in FINAL_FILES:
@@ -103,14 +115,9 @@ def figures(work):
     metric = route_drc_metric(read(work / LOGS / "5_2_route.json"))
     if router != metric:
         raise ReportError(f"router DRC report has {router} markers but its metrics say {metric}")
-    drc_log = read(work / "drc.log")
-    if "Total DRC Run time" not in drc_log:
-        raise ReportError("the KLayout DRC did not run to its end (drc.log)")
-    deck, rules = klayout_markers(read(work / "drc" / "6_final_wake_sequencer_full.lyrdb"))
-    if deck == 0 and "No DRC violations detected" not in drc_log:
-        raise ReportError("KLayout DRC found no marker but did not pass (drc.log)")
+    deck, rules = klayout_run(work, "drc", "full", "KLayout DRC")
     print(f"flow: router DRC markers {router}, KLayout deck markers {deck}"
-          + (f" (rules {', '.join(rules)})" if rules else "") + "; density rules left to the tile")
+          + (f" (rules {', '.join(rules)})" if rules else "") + ", density rules counted apart")
 
     slow, fast = read(work / "sta" / "slow.rpt"), read(work / "sta" / "fast.rpt")
     if (sta_corner(slow), sta_corner(fast)) != ("slow", "fast"):
@@ -118,6 +125,13 @@ def figures(work):
     setup, hold = worst_slack(slow, "max"), worst_slack(fast, "min")
     print(f"flow: also hold {worst_slack(slow, 'min'):.4f} ns at slow and setup {worst_slack(fast, 'max'):.4f} ns at fast")
     return router + deck, setup, hold
+
+
+def density_figure(work):
+    """Markers of the kit's density rules, run alone on the final GDS."""
+    markers, rules = klayout_run(work, "density", "density", "KLayout density run")
+    print("flow: density markers " + str(markers) + (f" (rules {', '.join(rules)})" if rules else ""))
+    return markers
 
 
 def main():
@@ -131,12 +145,14 @@ def main():
         return 1
     try:
         drc, setup, hold = figures(work)
+        density = density_figure(work)
     except ReportError as problem:
         print(f"flow: {problem}")
         return 1
     print(f"drc_violations = {drc}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"density_violations = {density}")
     return 0
 
 

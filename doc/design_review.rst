@@ -279,11 +279,13 @@ from a review round. Each changes the plan as the table says.
        (CI run).
    * - 24
      - The routed sequencer alone fails the kit's minimum-density rules, since a block of 22
-       cells has no metal fill.
+       cells is too sparse, and the first flow script left those rules out of its DRC.
      - flow_drc
-     - Density is left to the tile that places and fills the block; the flow's DRC runs the
-       kit's deck without its density rules, and says so.
+     - The flow adds the platform's metal fill, flow_drc holds the router's and the kit's
+       deck without density, and the density rules run apart under the own row
+       flow_density.
      - flow bench
-     - Built. 0 violations, setup slack 0.208 ns at slow, hold slack 0.127 ns at fast
-       (CI run).
+     - flow_drc met (0 violations), setup slack 0.208 ns at slow, hold slack 0.127 ns at fast
+       (CI run). flow_density unmet at 7 global density markers and pending, with density
+       left to the tile.
 

@@ -49,5 +49,8 @@ export TNS_END_PERCENT = 100
 # Fill cells alone: the kit's decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Metal fill from the platform's fill.json, ahead of the kit's density rules
+export USE_FILL = 1
+
 # The router's only seed
 export OR_SEED = 1

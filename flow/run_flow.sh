@@ -13,7 +13,7 @@ results=$work/results/ihp-sg13g2/wake_sequencer/base
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 echo "run_flow.sh: fresh run in $work on $cores cores"
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/sta" "$work/drc"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/sta" "$work/drc" "$work/density"
 
 # 1. The stock flow to the end of 'finish' (6_final.odb, .spef, .v and .gds)
 make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
@@ -31,9 +31,14 @@ for corner in slow fast; do
 done
 echo "run_flow.sh: STA written to $work/sta/slow.rpt and $work/sta/fast.rpt"
 
-# 3. The kit's KLayout DRC (main and extra rules) on the final GDS; the density rules are left to
-#    the tile, which fills it. run_drc.py exits 1 on markers, which benches/flow.py counts.
+# 3. The kit's KLayout DRC (main and extra rules) on the final GDS, and its density rules in a run
+#    of their own, counted apart. run_drc.py exits 1 on markers, which benches/flow.py counts.
 drc_rc=0
 python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$results/6_final.gds" \
   --topcell=wake_sequencer --run_dir="$work/drc" --mp="$cores" --no_density > "$work/drc.log" 2>&1 || drc_rc=$?
 echo "run_flow.sh: KLayout DRC exit status $drc_rc, markers in $work/drc/6_final_wake_sequencer_full.lyrdb"
+density_rc=0
+python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$results/6_final.gds" \
+  --topcell=wake_sequencer --run_dir="$work/density" --density_only --density_thr="$cores" \
+  > "$work/density.log" 2>&1 || density_rc=$?
+echo "run_flow.sh: KLayout density exit status $density_rc, markers in $work/density/6_final_wake_sequencer_density.lyrdb"

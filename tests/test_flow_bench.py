@@ -139,3 +139,36 @@ def test_figures_fail_without_an_sta_report(tmp_path):
     (work / "sta" / "fast.rpt").unlink()
     with pytest.raises(flow.ReportError, match="missing"):
         flow.figures(work)
+
+
+def density_run(tmp_path, lyrdb, log):
+    folder = tmp_path / "work"
+    (folder / "density").mkdir(parents=True)
+    if lyrdb:
+        shutil.copy(CASES / lyrdb, folder / "density" / "6_final_wake_sequencer_density.lyrdb")
+    (folder / "density.log").write_text(log)
+    return folder
+
+
+def test_density_markers_are_counted(tmp_path):
+    work = density_run(tmp_path, "flow_klayout_markers.lyrdb",
+                       "Violated rules are : {'M1.b', 'M2.j'}\nTotal DRC Run time: 3 s\n")
+    assert flow.density_figure(work) == 3
+
+
+def test_clean_density_run(tmp_path):
+    work = density_run(tmp_path, "flow_klayout_clean.lyrdb",
+                       "No DRC violations detected\nTotal DRC Run time: 3 s\n")
+    assert flow.density_figure(work) == 0
+
+
+@pytest.mark.parametrize("lyrdb, log", [
+    ("flow_klayout_clean.lyrdb", "Total DRC Run time: 3 s\n"),
+    ("flow_klayout_markers.lyrdb", "Executing rule M1.j\n"),
+    (None, "No DRC violations detected\nTotal DRC Run time: 3 s\n"),
+    ("flow_klayout_truncated.lyrdb", "Total DRC Run time: 3 s\n"),
+])
+def test_density_run_that_cannot_be_read_fails(tmp_path, lyrdb, log):
+    work = density_run(tmp_path, lyrdb, log)
+    with pytest.raises(flow.ReportError):
+        flow.density_figure(work)

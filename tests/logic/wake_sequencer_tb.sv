@@ -10,7 +10,8 @@ module tb_wake_sequencer;
     localparam longint PERIOD_PS    = 20000;
     localparam longint FIRST_EDGE_PS = 5000;
     localparam longint READY_MAX_PS = 250000;
-    localparam real    SETTLE_MEASURED_NS = 77.9;
+    // worst settling of the wake bench, ss_hot in the CI run of 5d11c69
+    localparam real    SETTLE_MEASURED_NS = 82.8;
     localparam real    SETTLE_BUDGET_NS   = 150.0;
 
     // Kinds of check

@@ -36,6 +36,8 @@ same corner. The runs, all on 2026-12-25:
   samples.
 - curves: the two runs of `make curves` (tuning_curve and pushing at the five corners) on
   the same design.
+- flow: `signoff sim signoff/wimclockring.toml flow` on the commit that added the density
+  count, because the CI run of 5d11c69 did not count the kit's density rules.
 - attempts: the stage attempts 2 and 3 of the design notes (Stage rework), on the
   schematic, with `signoff sim` of the tune and pushing benches at all five corners.
 
@@ -60,6 +62,7 @@ same corner. The runs, all on 2026-12-25:
 | model_agreement, at 0.6 V control | at most 3 % | 1.11 % at tt, 6.37 % at ff_hot (unmet) | all five | CI | model and extracted core |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 | | CI | RTL and gate netlist |
 | flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) | | CI | routed sequencer |
+| flow_density (own row), kit density rules | 0 | 7 global density markers (unmet) | | flow | routed sequencer |
 | stage_balance (own row), stage delay spread | at most 12 % | 7.86 % (worst, ss_cold) | all five | CI | extracted core |
 | stage_gain (own row), primary gain of one stage | at least 2 | 3.48 (least, ff_hot) | all five | CI | schematic stage |
 | mirror_copy (own row), tail against 7.5 x iref | -10 to 10 % | -6.05 % (worst, ff_hot) | all five | CI | schematic mirror |

@@ -88,7 +88,7 @@ the same corner. Stretch rows are printed but gate nothing.
 | model_agreement, model against the ring at 0.6 V | at most 3 % | 0.20 to 6.37 %, **unmet** at ff_cold and ff_hot | ff_hot | model and extracted |
 | logic_bench, sequencer testbench failures | 0 | 0 | | RTL and gate netlist |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
-| flow_drc, routed sequencer | 0 | 0 | | routed layout |
+| flow_drc, routed sequencer, density rules apart | 0 | 0 | | routed layout |
 | flow_setup_slack, slow corner, 5 % derate | at least 0 ns | 0.208 ns | slow | routed layout |
 | flow_hold_slack, fast corner, 5 % derate | at least 0 ns | 0.127 ns | fast | routed layout |
 
@@ -104,10 +104,13 @@ The project adds rows of its own, held the same way.
 | search_error, trim distance from 2.0 GHz | at most 0.1 % | 0.02 to 12.97 %, **unmet** at ff_cold, ff_hot and ss_hot | ff_cold | extracted |
 | f at 0.2 V, mean + 3 sigma of 16 samples | at most 1.8 GHz | 1.838 GHz, **unmet** | tt only | extracted |
 | f at 1.0 V, mean - 3 sigma of 16 samples | at least 2.2 GHz | 2.434 GHz | tt only | extracted |
+| flow_density, the kit's density rules on the routed sequencer | 0 | 7, **unmet** | | routed layout, flow bench |
 | ring core DRC and LVS | clean, matched | 0 errors, matched | | layout |
 | ring_frequency of the drawn core alone | 0.7 to 3.0 GHz | 0.862 to 2.261 GHz | | extracted |
 
-The drawn ring core takes 2102 um2. The planted faults are all caught in the CI run:
+flow_density comes from `signoff sim` of the flow bench on the commit that added it, because
+the CI run of 5d11c69 did not count the kit's density rules. The drawn ring core takes 2102
+um2. The planted faults are all caught in the CI run:
 weak_tail (the mirror's reference at 0.5 um) by mirror_copy at -41.6 to -51.1 %, early_ready
 (the count four edges short) by logic_bench with 4120 failures, wrap_polarity (a crossed wrap)
 by stage_balance at 12.3 to 15.2 %, and missing_tie (a substrate tie left out) by the kit's
@@ -266,6 +269,7 @@ analysis and the attempts behind each.
 | tail_bias_noise (own row) | at most -118 dBc/Hz | -114.83 dBc/Hz at ff_cold | 1 |
 | search_error (own row) | at most 0.1 % | 12.97 % at ff_cold | 1 |
 | f at 0.2 V, mean + 3 sigma (own row) | at most 1.8 GHz | 1.838 GHz at tt | 1 |
+| flow_density (own row) | 0 | 7 global density markers | 1 |
 
 The stretch rows (pushing at most 4 %/V, phase noise at most -110 dBc/Hz) are not met.
 

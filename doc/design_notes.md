@@ -483,7 +483,7 @@ for the model.
 
 The sequencer's testbench (tests/logic) runs in Icarus Verilog 13 on the RTL and on the Yosys
 gate netlist, with the kit's stdcell models and zero delays, around a model of the ring's
-settling at 77.9 ns (the worst before the converter change) and at the 150 ns budget. It
+settling at 82.8 ns (the worst of the wake bench, ss_hot) and at the 150 ns budget. It
 sweeps the enable phase over a reference period in 0.1 ns steps, drives enable and reset_n
 pulses from 10 ps to 20 ns, enable falling at 16 points of the count and 600 random toggles
 from a fixed seed, 623 cases and 249 544 checks on each netlist, and finds no failure. The
@@ -500,9 +500,15 @@ again and scaled by 1.11 at slow and 0.89 at fast, and with the SDC's 5 % derate
 worst setup slack, 0.208 ns at slow, is the 1 ns bound on the asynchronous inputs into the
 clears and the clock gate, and the worst hold slack, 0.127 ns at fast, is a counter bit into
 ready (CI run of 5d11c69). The router reports no violation and the kit's KLayout deck finds
-none, run without its density rules. The block alone fails the minimum-density rules of
-Metal1 to TopMetal2 and the fill rules, because 22 cells carry no metal fill, and density is
-left to the tile that places and fills the block. The flow's make lvs runs no LVS on
+none, run without its density rules (row flow_drc). The density rules are run apart and held
+by the own row flow_density, which stands unmet. The first flow script ran them not at all,
+so the check was only left out; the block then failed the minimum-density rules of Metal1 to
+TopMetal2 and of Activ and GatPoly fill. With the platform's metal fill (USE_FILL) the
+TopMetal rules pass, but 7 global density markers stay (AFil.g, GFil.g, M1.j to M5.j, each at
+least 35 %), and the kit's filler.py run by hand on the same GDS left the same 7. A 22-cell
+block inside its power ring is too sparse on its own, so density is left to the tile that
+places and fills the block. The testbench's settle model first used 77.9 ns, the worst
+settling before the converter change; it now uses 82.8 ns. The flow's make lvs runs no LVS on
 ihp-sg13g2 as installed, so the script stops before it.
 
 ## Ring model

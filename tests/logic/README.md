@@ -22,7 +22,7 @@ The testbench keeps its own model of the outputs, computed from enable, reset_n 
 | ready | rises exactly on the 9th rising clk_ref edge after run rises, within 250 ns |
 | window | with enable leading the first edge by d, ready comes 160 + d ns after run (0 < d <= 20 ns), inside 161 to 181 ns for d of 1 ns or more and 160 to 181 ns below |
 | coincident edge | where run rises in the same time step as an edge, either edge may count (160 or 180 ns) |
-| settling | ready never rises before either settle model says settled (77.9 ns, the worst measured settling, and 150 ns, the budget) |
+| settling | ready never rises before either settle model says settled (82.8 ns, the worst settling of the wake bench at ss_hot, and 150 ns, the budget) |
 | kick_b | released exactly on the 3rd edge, 120 ns before ready |
 | falling run | ready and kick_b are low 1 ps after run falls, and fall at no other time |
 | restart | after an enable-low or reset_n-low pulse of any width the whole count starts again |
