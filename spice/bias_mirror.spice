@@ -13,14 +13,14 @@ XMswitch_on switch_gate run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as
 XMswitch_off switch_gate run iref VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * reference and cascode
-* two fingers of the tail unit, 50 uA each
-XMref drain_ref tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* eight fingers of the 4 um / 1 um tail unit, 12.5 uA each
+XMref drain_ref tail_bias VSS VSS sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.12p pd=40.16u ps=45.52u
 * wide and short for a low Vgs, so cascode_bias stays clear of the rail at 1.08 V
 XMcascode tail_bias cascode_bias drain_ref VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * cascode bias branch
-* one 2 um finger, about 25 uA, keeps the extra current near 50 uA
-XMcopy mirror_gate tail_bias VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* two tail units, 25 uA, keeps the extra current near 50 uA
+XMcopy mirror_gate tail_bias VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * low Vsg at 25 uA
 XMsource_diode mirror_gate mirror_gate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * matches the diode, with 0.3 V of headroom above cascode_bias at 1.08 V

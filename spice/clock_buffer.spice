@@ -3,7 +3,7 @@
 .subckt clock_buffer inp inn clk_out tail_bias run run_b VDD VSS
 
 * true pair, clk_out follows inp
-XTAIL_a tail_a tail_bias VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ four tail units, 200 uA
+XTAIL_a tail_a tail_bias VSS VSS sg13_lv_nmos w=64u l=1u ng=16 ad=10.88p as=11.56p pd=80.32u ps=85.68u $ sixteen tail units, 200 uA
 XIN_a1 mirror_a inn tail_a VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ wide for a low Vgs, which leaves the tail headroom
 XIN_a2 pair_a inp tail_a VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ matches XIN_a1
 XMIR_a1 mirror_a mirror_a VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ mirror pole well above 2 GHz at 200 uA
@@ -20,7 +20,7 @@ XINV3_aN clk_out a2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=
 XINV3_aP clk_out a2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ 2:1 for equal edges
 
 * complement pair, inputs swapped
-XTAIL_b tail_b tail_bias VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ copy of XTAIL_a
+XTAIL_b tail_b tail_bias VSS VSS sg13_lv_nmos w=64u l=1u ng=16 ad=10.88p as=11.56p pd=80.32u ps=85.68u $ copy of XTAIL_a
 XIN_b1 mirror_b inp tail_b VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ copy of XIN_a1
 XIN_b2 pair_b inn tail_b VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ copy of XIN_a2
 XMIR_b1 mirror_b mirror_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ copy of XMIR_a1
