@@ -3,30 +3,50 @@
 .subckt control_converter vctrl load_gate tail_bias run VDD VSS
 
 * PMOS diode on VDD
-* 16 um at the loads' L, so the eight 12 um loads copy 6 x the converter current whatever
-* the rail. Every converter device is 8 x its first size at the same current density, which
-* keeps load_gate and the tuning where they were and cuts the noise on load_gate by 9 dB.
-xdiode load_gate load_gate VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.74p ad=3.04p ps=25.84u pd=21.04u
+* 40 um, twice each 20 um load at the loads' L, so every load carries half the diode
+* current whatever the rail
+xdiode load_gate load_gate VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
-* degenerated transconductor
-* 8 um / 1 um keeps Vgs near threshold, and 1.25 squares of rppd (about 0.4 kohm) with the
-* floor take the loads to 0.76 V of Vsg at 1.0 V control at tt, 2.54 GHz on the drawn core,
-* short of where the ring stops.
-xgm load_gate vctrl source VSS sg13_lv_nmos w=8u l=1u ng=8 as=1.87p ad=1.52p ps=12.92u pd=10.52u
-xdegen source cut VSS rppd w=4u l=5u
+* steering pair
+* vctrl steers the full-scale current between the diode and VDD against the reference.
+* 60 um / 0.3 um keeps Vgs low, so the input device still carries most of the current at
+* full control at 1.08 V, where load_gate falls to about 0.4 V and the device leaves saturation.
+xsteer_in load_gate vctrl steer_in VSS sg13_lv_nmos w=60u l=0.3u ng=15 as=12p ad=12p ps=70u pd=70u
+xsteer_ref VDD reference steer_ref VSS sg13_lv_nmos w=60u l=0.3u ng=15 as=12p ad=12p ps=70u pd=70u
 
-* sleep cut
-* 32 um adds about 40 ohm to the 0.4 kohm degeneration, counted in its sizing
-xcut cut run VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=6.08p ps=43.4u pd=35.04u
+* degeneration
+* about 0.3 kohm between the sources widens the steering to about 0.6 V of control
+xdegen steer_in steer_ref VSS rppd w=1u l=1u
 
-* floor current from the mirror
-* Three times the 8 um mirror reference, nominally 300 uA, keeps the loads partly on below
-* the NMOS threshold. At the first converter size it was tripled to 37.5 uA when the drawn core
-* came out 18 % slower than its schematic, which put 0.6 V control back at 2.01 GHz at tt. Its
-* drain sits on load_gate, far from the reference's Vds, so the copy is only approximate.
-xfloor load_gate tail_bias VSS VSS sg13_lv_nmos w=24u l=2u ng=8 as=5.1p ad=4.56p ps=32.6u pd=28.56u
+* full-scale current
+* two copies of 25 tail units each, 625 uA in all, so full control puts about 0.7 of a
+* stage's tail current into each load at every corner. More stops the ring at ff_hot.
+xfull_in steer_in tail_bias VSS VSS sg13_lv_nmos w=100u l=1u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
+xfull_ref steer_ref tail_bias VSS VSS sg13_lv_nmos w=100u l=1u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
 
-* park switch
+* floor current
+* one tail unit keeps load_gate defined below the steering range
+xfloor load_gate tail_bias VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* reference
+* A tail unit copied through a PMOS mirror into rppd and an NMOS diode sets the pair's
+* other gate one Vgs plus about 0.2 V above VSS, so the steering point follows Vtn and
+* not the rail.
+xreference_copy reference_middle tail_bias VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The cascode's gate on the reference holds the copy's drain still as the rail moves, which
+* took the reference's drift from 32 mV to 5 mV over the supply range at ss_cold.
+xreference_cascode reference_gate reference reference_middle VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreference_mirror reference_gate reference_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreference_source reference reference_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreference_resistor reference reference_foot VSS rppd w=1u l=60u
+xreference_diode reference_foot reference_foot VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reference hold
+* 0.5 pF of cmim holds the reference against the rail steps
+xreference_cap reference VSS cap_cmim w=18u l=18u
+
+* park switches
 xpark load_gate run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpark_reference reference_gate run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends control_converter

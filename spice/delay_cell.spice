@@ -3,20 +3,21 @@
 .subckt delay_cell inp inn secp secn outp outn common load_gate tail_bias run VDD VSS
 
 * swing resistors
-* 6 squares of rppd, about 1.6 kohm, so the loads-off frequency at ff_cold stays under 1.66 GHz
-xres_n outn VDD VSS rppd w=1u l=6u
-xres_p outp VDD VSS rppd w=1u l=6u
+* 4.8 squares of rppd, about 1.3 kohm, put the loads-off frequency at ff_cold near 1.6 GHz
+xres_n outn VDD VSS rppd w=1u l=4.8u
+xres_p outp VDD VSS rppd w=1u l=4.8u
 
 * primary pair
-* 40 um puts gm/ID near 14 at ff_hot with half the tail current, so the gain at the
-* smallest swing stays above 2
-xprimary_p outn inp common VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
-xprimary_n outp inn common VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+* 52 um puts gm/ID near 14 at ff_hot with half the tail current, so the gain at the
+* crossing holds where the swing is smallest
+xprimary_p outn inp common VSS sg13_lv_nmos w=52u l=0.13u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
+xprimary_n outp inn common VSS sg13_lv_nmos w=52u l=0.13u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
 
 * tail
-* 28 fingers of the 4 um / 1 um mirror unit, 350 uA, at the reference's density so that
-* its Vdsat stays under the common node at the crossing at 1.08 V
-xtail common tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
+* 36 fingers of the 4 um / 1 um mirror unit, 450 uA, at the reference's density so that
+* its Vdsat stays under the common node at the crossing at 1.08 V. Less current leaves the
+* top of the range gm-limited at the slow corners.
+xtail common tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
 
 * secondary pair, gates from two stages back
 * NMOS, because at this swing a PMOS pair would sit below threshold
@@ -33,9 +34,10 @@ xlatch_n outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xlatch_p outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * loads on load_gate
-* 8 um, so the converter's full-scale current puts about 0.45 of the tail current into them
-xload_n outn load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload_p outp load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* 20 um, half the converter diode, so that at full control they need only 0.7 V of Vsg at
+* ss_cold and leave the converter's input device some drain voltage at 1.08 V
+xload_n outn load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload_p outp load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 * park switches
 * minimum width, since asleep the resistors already hold the outputs at VDD
