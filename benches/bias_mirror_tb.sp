@@ -6,33 +6,36 @@ bias_mirror testbench
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
-* reference source
-* The PMOS runs from its own 1.5 V supply, so the pin keeps compliance at every rail level.
-* Its gate is set for 100 uA into the pin at tt and is left fixed at the other corners.
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 0.655
-XMsource source_drain source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-Viref source_drain iref 0
+* bench fixture
+.include benches/fixture.spice
+
+* reference, 100 uA into the pin at every corner
+xreference iref 0 bench_reference
 
 * wake at 20 ns
-Vrun run_drive 0 pwl(0 0 20n 0 20.1n {vdd})
-Rrun run_drive run 1k
-Vrun_b run_b_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-Rrun_b run_b_drive run_b 1k
+xrun run run_b 0 bench_run level={vdd} wake=20n
 
 * mirror under test
 Xdut iref tail_bias run run_b VDD VSS bias_mirror
 
 * ring tails
 * Two tails have their drains stepped after settling to read the copy at 0.25 V and 0.35 V.
+* Keep their size equal to xtail in delay_cell.
 Vring1 ring1 0 0.3
 Vring2 ring2 0 0.3
 Vring3 ring3 0 pwl(0 0.3 110n 0.3 110.1n 0.25)
 Vring4 ring4 0 pwl(0 0.3 110n 0.3 110.1n 0.35)
-XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
-XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
-XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
-XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=60u l=2u ng=15 ad=12p as=12p pd=70u ps=70u
+XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
+XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
+XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
+XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
+
+* secondary tails of the four stages
+Vsecondary secondary 0 0.3
+XMsecondary1 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=2.72p pd=20u ps=20u
+XMsecondary2 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=2.72p pd=20u ps=20u
+XMsecondary3 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=2.72p pd=20u ps=20u
+XMsecondary4 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=2.72p pd=20u ps=20u
 
 * buffer and converter tails
 Vbuffer buffer 0 0.3
@@ -42,7 +45,7 @@ XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=24u l=2u ng=8 ad=4.56p as
 
 .control
 set num_threads=1
-save tail_bias run vdd#branch viref#branch vring1#branch vring3#branch vring4#branch
+save tail_bias run vdd#branch v.xreference.vmeter#branch vring1#branch vring3#branch vring4#branch
 echo "bias_mirror_tb: transient, asleep to 20 ns, awake to 140 ns"
 tran 20p 140n 0 100p
 
@@ -61,7 +64,7 @@ let tail_high_a = 1e30
 
 * measure sleep current
 meas tran sleep_vdd_a avg vdd#branch from=10n to=19n
-meas tran sleep_pin_a avg viref#branch from=10n to=19n
+meas tran sleep_pin_a avg v.xreference.vmeter#branch from=10n to=19n
 
 * measure wake and settling
 meas tran run_high_v find v(run) at=40n
@@ -73,7 +76,7 @@ meas tran settle_s when bias_error=0.01 cross=last
 
 * measure currents at the end
 meas tran tail_a avg vring1#branch from=130n to=140n
-meas tran iref_a avg viref#branch from=130n to=140n
+meas tran iref_a avg v.xreference.vmeter#branch from=130n to=140n
 meas tran vdd_a avg vdd#branch from=130n to=140n
 meas tran tail_low_a avg vring3#branch from=130n to=140n
 meas tran tail_high_a avg vring4#branch from=130n to=140n
@@ -89,7 +92,7 @@ end
 * print figures
 let tail_ua = -1e6*tail_a
 let iref_ua = 1e6*iref_a
-let copy_error_pct = 100*(tail_ua/(7.5*iref_ua) - 1)
+let copy_error_pct = 100*(tail_ua/(3.5*iref_ua) - 1)
 let tail_ua_vds_025 = -1e6*tail_low_a
 let tail_ua_vds_035 = -1e6*tail_high_a
 let bias_settle_ns = 1e9*(settle_s - wake_s)

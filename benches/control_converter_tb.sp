@@ -1,46 +1,40 @@
 control_converter testbench
 
 .include spice/control_converter.spice
+.include benches/fixture.spice
 
 * rails
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
 * bench tail bias
-* A diode of the mirror unit fed 100 uA by a kit PMOS on its own supply stands in for
-* bias_mirror, and like it is off and parked at VSS until run rises.
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 pwl(0 1.5 20n 1.5 20.1n 0.655)
-Vrun_b run_b_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-Rrun_b run_b_drive run_b 1k
+* The bench reference into a diode of eight mirror units, as the reference of bias_mirror
+* carries, stands in for the mirror, and like it is off and parked at VSS until run rises.
+xreference tail_bias VSS bench_reference wake=20n
+xdiode tail_bias tail_bias VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=5.44p ps=45.52u pd=40.16u
 xpark_bias tail_bias run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsource tail_bias source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xreference tail_bias tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * control through the loop filter
 Vcontrol control 0 0.6
-Rcontrol control vctrl 1meg
-Cfilter_shunt vctrl 0 2p
-Rfilter vctrl filter 10k
-Cfilter filter 0 20p
+xfilter control vctrl VSS bench_loop_filter
 
-* run through 1 kohm, rising at 20 ns
-Vrun run_drive 0 pwl(0 0 20n 0 20.1n {vdd})
-Rrun run_drive run 1k
+* run and run_b through 1 kohm, rising at 20 ns
+xrun run run_b VSS bench_run level={vdd} wake=20n
 
 * converter under test
 xconverter vctrl load_gate tail_bias run VDD VSS control_converter
 
 * the eight ring loads, drains at a mid output level
+* Keep their size equal to xload_n in delay_cell.
 Vdrain load_drain 0 {vdd - 0.3}
-xload1 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload2 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload3 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload4 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload5 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xload1 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload2 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload3 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload4 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload5 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 .save v(load_gate) i(Vdd) i(Vdrain)
 .tran 10p 60n

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "fixture.spice"
 sys.path.insert(0, str(ROOT / "python"))
 from wimclockring.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 from wimclockring.model import (LABEL, ModelError, RingModel, effective_capacitance_f,  # noqa: E402
@@ -72,10 +73,9 @@ def bias(vdd_v, control_v):
 Vdd VDD 0 {vdd_v:.6f}
 Vss VSS 0 0
 
-* reference source, kit PMOS on its own supply
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 0.655
-xsource iref source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* reference from the bench fixture
+.include {FIXTURE}
+xreference iref VSS bench_reference
 
 * bias blocks
 Vcontrol vctrl 0 {control_v:.6f}
@@ -221,8 +221,8 @@ xafter next_p next_n stage_p stage_n after_p after_n after_common load_gate tail
 Vtail_meter stage_vss VSS 0
 
 * dummy buffer gates, as on ring stages 1 to 3
-{loads("stage")}
-{loads("next")}
+{loads("stage", common="next_common")}
+{loads("next", common="after_common")}
 
 * drawn ring wiring
 {wiring}
@@ -288,12 +288,17 @@ def settled_chain(vdd_v, temp_c, control_v, frequency_hz, wires):
     raise BenchError(f"chain: drive and stage still differ after {CHAIN_RUNS} runs")
 
 
-def loads(node, wire_f=None):
+def loads(node, wire_f=None, common="VSS"):
+    """Two buffer input gates on each output of node, their channels on common.
+
+    The ring's dummies sit on the common node of the stage that node drives, and the buffer
+    stand-ins on stage 4 of the ring on VSS.
+    """
     lines = []
     for side in ("p", "n"):
         for index in (1, 2):
-            lines.append(f"xdummy_{node}_{side}{index} VSS {node}_{side} VSS VSS sg13_lv_nmos w=4u l=0.13u "
-                         "ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u")
+            lines.append(f"xdummy_{node}_{side}{index} {common} {node}_{side} {common} VSS sg13_lv_nmos w=4u "
+                         "l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u")
         if wire_f:
             lines.append(f"Cwire_{node}_{side} {node}_{side} VSS {wire_f:.6g}")
     return "\n".join(lines)
@@ -307,7 +312,7 @@ Bcommon stage_mode 0 v=(v(stage_p) + v(stage_n)) / 2
 xstage stage_mode stage_mode stage_mode stage_mode stage_p stage_n stage_common load_gate tail_bias VDD VDD VSS delay_cell
 xnext stage_p stage_n stage_mode stage_mode next_p next_n next_common load_gate tail_bias VDD VDD VSS delay_cell
 xafter stage_mode stage_mode stage_p stage_n after_p after_n after_common load_gate tail_bias VDD VDD VSS delay_cell
-{loads("stage", wire_f)}
+{loads("stage", wire_f, common="next_common")}
 
 * test current across the outputs, so that inoise is the noise current between them
 Iprobe stage_n stage_p dc 0 ac 1

@@ -8,12 +8,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from wimclockring.measure import MeasurementError, frequency, read_wrdata  # noqa: E402
+import numpy as np  # noqa: E402
+from wimclockring.measure import (MeasurementError, crossings, frequency, read_wrdata,  # noqa: E402
+                                  settling_time)
+
+FIXTURE = ROOT / "benches" / "fixture.spice"
 
 TARGET_HZ = 2.0e9
 NOMINAL_V = 1.2
 LEVELS_V = [1.08, 1.14, 1.20, 1.26, 1.32]
 STEP_A = 0.020
+# the series resistance of bench_rail in the fixture
 SOURCE_OHM = 1.0
 SEARCH_TOLERANCE = 0.001
 SEARCH_STEPS = 8
@@ -22,6 +27,9 @@ STEP_TIME = 26e-9
 STOP_TIME = 40e-9
 # the current and search runs read only the window before the step, so they end at it
 SEARCH_STOP_TIME = STEP_TIME
+RECOVERY_TOLERANCE = 0.001
+# the settled frequency after a step is the mean period over the last 4 ns of the run
+RECOVERY_WINDOW = 4e-9
 
 
 class BenchError(RuntimeError):
@@ -47,37 +55,26 @@ def deck(name, control_v, rail_v, neighbour_before, neighbour_after, stop_time):
 .include {netlist}
 {clock_core_text()}
 
-* rail through 1 ohm, and neighbouring logic stepping with 50 ps edges
-Vrail rail 0 {rail_v:.6f}
-Rrail rail VDD {SOURCE_OHM}
+* bench fixture
+.include {FIXTURE}
+
+* rail set at the source, and neighbouring logic stepping with 50 ps edges
 Vss VSS 0 0
+xrail VDD VSS bench_rail level={rail_v:.6f} above=0
 Ineighbour VDD VSS pwl(0 {neighbour_before} {STEP_TIME:.4g} {neighbour_before} {STEP_TIME + 50e-12:.6g} {neighbour_after})
 
-* reference source, kit PMOS on its own supply
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 0.655
-xsource iref_source source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Viref iref_source iref 0
-
-* loop filter preset by a weak source
+* reference and loop filter preset by a weak source
+xreference iref VSS bench_reference
 Vcontrol control 0 {control_v:.6f}
-Rcontrol control vctrl 1meg
-Cfilter_shunt vctrl 0 2p
-Rfilter vctrl filter 10k
-Cfilter filter 0 20p
+xfilter control vctrl VSS bench_loop_filter
 
 * run through 1 kohm, awake from the start
-Vrun_drive run_drive 0 {rail_v:.6f}
-Rrun run_drive run 1k
-Vrun_b_drive run_b_drive 0 0
-Rrun_b run_b_drive run_b 1k
+xrun run run_b VSS bench_run level={rail_v:.6f}
 
 xcore vctrl iref clk_out run run_b VDD VSS clock_core
 
-* divider input on its own supply
-Vdivider divider_supply 0 {rail_v:.6f}
-xdivider divided divided_b clk_out divided_b divider_supply divider_supply VSS sg13g2_dfrbp_1
-Cwire clk_out 0 10f
+* divider input
+xdivider clk_out VSS bench_divider level={rail_v:.6f}
 
 * tail current probe
 * A copy of the stage-1 tail sees its gate and drain voltages, so its current is the tail's.
@@ -85,10 +82,10 @@ Cwire clk_out 0 10f
 Eprobe_gate probe_gate 0 xcore.tail_bias 0 1
 Eprobe_drain probe_copy 0 xcore.xring.common1 0 1
 Vprobe probe_copy probe_drain 0
-xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
 
 .ic v(xcore.xring.n1)={rail_v:.4f} v(xcore.xring.p1)={rail_v / 2:.4f}
-.save v(clk_out) v(VDD) i(Vrail) i(Viref) i(Vprobe)
+.save v(clk_out) v(VDD) v(xcore.load_gate) i(v.xrail.vsource) i(v.xreference.vmeter) i(Vprobe)
 .tran 2p {stop_time:.4g} 0 2p
 
 .control
@@ -96,11 +93,12 @@ set numdgt=15
 option noinit
 run
 wrdata {name}.txt v(clk_out) v(VDD)
-meas tran rail_before avg i(Vrail) from=14n to=25n
-meas tran iref_before avg i(Viref) from=14n to=25n
+meas tran rail_before avg i(v.xrail.vsource) from=14n to=25n
+meas tran iref_before avg i(v.xreference.vmeter) from=14n to=25n
 meas tran pin_before avg v(VDD) from=14n to=25n
+meas tran gate_before avg v(xcore.load_gate) from=14n to=25n
 {after_measure}meas tran tail_before avg i(Vprobe) from=14n to=25n
-echo "result rail_before $&rail_before iref_before $&iref_before pin_before $&pin_before tail_before $&tail_before"
+echo "result rail_before $&rail_before iref_before $&iref_before pin_before $&pin_before gate_before $&gate_before tail_before $&tail_before"
 {after_echo}.endc
 .end
 """
@@ -114,29 +112,49 @@ def simulate(name, control_v, rail_v, before=0.0, after=0.0, stop_time=STOP_TIME
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     match = re.search(r"result rail_before (\S+) iref_before (\S+) pin_before (\S+) "
-                      r"tail_before (\S+)", log)
+                      r"gate_before (\S+) tail_before (\S+)", log)
     if result.returncode != 0 or match is None or "rror" in log:
         raise BenchError(f"ngspice failed on {path}, see {name}.log")
-    rail_a, iref_a, pin_before, tail_a = (float(value) for value in match.groups())
+    rail_a, iref_a, pin_before, gate_before, tail_a = (float(value) for value in match.groups())
     time, (clock, _) = read_wrdata(folder / f"{name}.txt")
     threshold = pin_before / 2
     before_hz = frequency(time, clock, threshold, start=12e-9, stop=STEP_TIME)
-    pin_after = after_hz = None
+    pin_after = after_hz = recovery = None
     if stop_time > STEP_TIME:
         match = re.search(r"result pin_after (\S+)", log)
         if match is None:
             raise BenchError(f"no rail level after the step in {name}.log")
         pin_after = float(match.group(1))
         after_hz = frequency(time, clock, threshold, start=STEP_TIME + 3e-9, stop=STOP_TIME)
+        recovery = step_recovery(time, clock, threshold)
     return {
         "macro_a": -rail_a - before,
         "iref_a": iref_a,
         "pin_before": pin_before,
         "pin_after": pin_after,
+        "load_vsg": pin_before - gate_before,
         "tail_a": tail_a,
         "before_hz": before_hz,
         "after_hz": after_hz,
+        "recovery": recovery,
     }
+
+
+def step_recovery(time, clock, threshold):
+    """Time from the step to the last clock period outside the tolerance, and whether it settled.
+
+    The settled frequency is the mean over the last window of the run. Where a period in that
+    window is itself outside the tolerance, the clock has not recovered, and the time to the
+    end of the run is returned.
+    """
+    rises = crossings(time, clock, threshold, "rise")
+    periods = np.diff(rises)
+    last = periods[rises[:-1] >= time[-1] - RECOVERY_WINDOW]
+    if len(last) < 2:
+        raise MeasurementError(f"{len(last)} whole period(s) in the last {RECOVERY_WINDOW:g} s, need two")
+    if np.max(np.abs(last / np.mean(last) - 1)) > RECOVERY_TOLERANCE:
+        return time[-1] - STEP_TIME, False
+    return settling_time(time, clock, threshold, STEP_TIME, RECOVERY_TOLERANCE, RECOVERY_WINDOW), True
 
 
 def trim_control(rail_v):
@@ -184,6 +202,8 @@ def main():
         print(f"f_{int(round(level * 100))}_ghz = {run['before_hz'] / 1e9:.4f}")
         if level in (LEVELS_V[0], LEVELS_V[-1]):
             print(f"tail_ua_{int(round(level * 100))} = {1e6 * run['tail_a']:.2f}")
+        print(f"load_vsg_{int(round(level * 100))}_v = {run['load_vsg']:.5f}")
+        print(f"recovery_{int(round(level * 100))}_ns = {1e9 * run['recovery'][0]:.3f}")
 
     nominal = dict(levels)[NOMINAL_V]
     reference_hz = nominal["before_hz"]
@@ -197,6 +217,15 @@ def main():
         slopes.append(abs(run["after_hz"] - run["before_hz"])
                       / abs(run["pin_after"] - run["pin_before"]) / reference_hz)
     print(f"pushing_pct_per_v = {100 * max(slopes):.3f}")
+
+    # drift of the loads' Vsg over the rail levels, and the slowest recovery from a step
+    vsg = [run["load_vsg"] for _, run in levels]
+    print(f"load_vsg_drift_mv = {1e3 * (max(vsg) - min(vsg)):.3f}")
+    for level, run in levels:
+        if not run["recovery"][1]:
+            print(f"pushing: the clock has not recovered within {RECOVERY_TOLERANCE:.1%} by the end of the "
+                  f"run after the step at {level:.2f} V, so the time to the end is given", file=sys.stderr)
+    print(f"step_recovery_ns = {1e9 * max(run['recovery'][0] for _, run in levels):.3f}")
 
     power_w = nominal["pin_before"] * (nominal["macro_a"] + nominal["iref_a"])
     print(f"power_mw = {1e3 * power_w:.4f}")

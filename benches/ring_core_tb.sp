@@ -3,18 +3,17 @@ ring_core testbench
 .include spice/ring_core.spice
 .include spice/delay_cell.spice
 .include spice/control_converter.spice
+.include benches/fixture.spice
 
 * rails
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
 * bench tail bias
-* A diode of the mirror unit fed 100 uA by a kit PMOS on its own supply stands in for
-* bias_mirror, and like it is off and parked at VSS until run rises.
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 pwl(0 1.5 5n 1.5 5.1n 0.655)
-xsource tail_bias source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xreference tail_bias tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The bench reference into a diode of eight mirror units, as the reference of bias_mirror
+* carries, stands in for the mirror, and like it is off and parked at VSS until run rises.
+xreference tail_bias VSS bench_reference wake=5n
+xdiode tail_bias tail_bias VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=5.44p ps=45.52u pd=40.16u
 xpark_bias tail_bias run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * load gate from a bench divider, 0.6 V below the rail
@@ -22,10 +21,7 @@ Vload load_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd - 0.6})
 Rload load_drive load_gate 1k
 
 * run at 5 ns, 100 ps edges through 1 kohm
-Vrun run_drive 0 pwl(0 0 5n 0 5.1n {vdd})
-Rrun run_drive run 1k
-Vrun_b run_b_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-Rrun_b run_b_drive run_b 1k
+xrun run run_b VSS bench_run level={vdd} wake=5n
 
 * ring under test, loaded by two buffer input gates on each stage-4 output
 xring p4 n4 load_gate tail_bias run VDD VSS ring_core
@@ -41,10 +37,8 @@ xbuffer_n2 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.
 * converter sets load_gate at the control end under test. It runs on its own supply, always
 * awake, so the ring's currents are read alone.
 Vgain_dd gain_vdd 0 {vdd}
-Vgain_supply gain_source_supply 0 1.5
-xgain_source gain_tail_bias source_gate_on gain_source_supply gain_source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Vgain_source_gate source_gate_on 0 0.655
-xgain_reference gain_tail_bias gain_tail_bias VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xgain_reference gain_tail_bias VSS bench_reference
+xgain_diode gain_tail_bias gain_tail_bias VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=5.44p ps=45.52u pd=40.16u
 Vgain_control gain_vctrl 0 0.2
 xgain_converter gain_vctrl gain_load_gate gain_tail_bias gain_vdd gain_vdd VSS control_converter
 Bgain_common gain_common 0 v=(v(gain_outp) + v(gain_outn)) / 2
@@ -53,10 +47,10 @@ Vgain_n gain_inn gain_common dc 0 ac 0.5 180
 xgain_stage gain_inp gain_inn gain_common gain_common gain_outp gain_outn gain_stage_common gain_load_gate gain_tail_bias gain_vdd gain_vdd VSS delay_cell
 xgain_next gain_outp gain_outn gain_common gain_common gain_next_p gain_next_n gain_next_common gain_load_gate gain_tail_bias gain_vdd gain_vdd VSS delay_cell
 xgain_after gain_common gain_common gain_outp gain_outn gain_after_p gain_after_n gain_after_common gain_load_gate gain_tail_bias gain_vdd gain_vdd VSS delay_cell
-xgain_dummy_p1 VSS gain_outp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xgain_dummy_p2 VSS gain_outp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xgain_dummy_n1 VSS gain_outn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xgain_dummy_n2 VSS gain_outn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgain_dummy_p1 gain_next_common gain_outp gain_next_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgain_dummy_p2 gain_next_common gain_outp gain_next_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgain_dummy_n1 gain_next_common gain_outn gain_next_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xgain_dummy_n2 gain_next_common gain_outn gain_next_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 .save v(p4) v(n4) i(Vdd) v(xring.hold_b) v(gain_outp) v(gain_outn)
 .tran 2p 50n 0 2p

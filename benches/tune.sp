@@ -1,31 +1,17 @@
 tune: clock_core at the two ends of the control range
 
 .include spice/clock_core.spice
+.include benches/fixture.spice
 
-* rail through 1 ohm
-* The source sits 5 mV above the pin level to cover the macro's own current.
-Vrail rail 0 {vdd + 0.005}
-Rrail rail VDD 1
+* rail, reference and loop filter
 Vss VSS 0 0
-
-* reference source, kit PMOS on its own supply
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 0.655
-xsource iref_source source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Viref iref_source iref 0
-
-* loop filter, preset by a weak source
+xrail VDD VSS bench_rail level={vdd}
+xreference iref VSS bench_reference
 Vcontrol control 0 0.2
-Rcontrol control vctrl 1meg
-Cfilter_shunt vctrl 0 2p
-Rfilter vctrl filter 10k
-Cfilter filter 0 20p
+xfilter control vctrl VSS bench_loop_filter
 
 * run through 1 kohm, awake from the start
-Vrun run_drive 0 {vdd}
-Rrun run_drive run 1k
-Vrun_b run_b_drive 0 0
-Rrun_b run_b_drive run_b 1k
+xrun run run_b VSS bench_run level={vdd}
 
 * unbalanced start
 * The operating point with every stage balanced is a true solution, so stage 1 is
@@ -35,18 +21,15 @@ Rrun_b run_b_drive run_b 1k
 * macro under test
 xcore vctrl iref clk_out run run_b VDD VSS clock_core
 
-* divider input, a divide-by-two flop and 10 fF of wire
-* The flop runs from its own supply, so the macro's current is read alone.
-Vdivider divider_supply 0 {vdd}
-xdivider divided divided_b clk_out divided_b divider_supply divider_supply VSS sg13g2_dfrbp_1
-Cwire clk_out 0 10f
+* divider input
+xdivider clk_out VSS bench_divider level={vdd}
 
 * tail probe
 * A copy of the stage-1 tail at the tail's gate and drain voltages gives its Vdsat.
 * Keep its size equal to xtail in delay_cell.
 Eprobe_gate probe_gate 0 xcore.tail_bias 0 1
 Eprobe_drain probe_drain 0 xcore.xring.common1 0 1
-xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
+xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
 
 .save @n.xprobe.nsg13_lv_nmos[vdss] v(VDD) v(xcore.xring.p1) v(xcore.xring.n1) v(xcore.xring.p2) v(xcore.xring.n2) v(xcore.xring.p3) v(xcore.xring.n3) v(xcore.p4) v(xcore.n4) v(clk_out) v(vctrl) v(xcore.load_gate) v(xcore.xring.common1)
 

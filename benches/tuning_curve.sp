@@ -1,31 +1,17 @@
 tuning_curve: clock_core frequency over the control range
 
 .include spice/clock_core.spice
+.include benches/fixture.spice
 
-* rail through 1 ohm
-* The source sits 5 mV above the pin level to cover the macro's own current.
-Vrail rail 0 {vdd + 0.005}
-Rrail rail VDD 1
+* rail, reference and loop filter
 Vss VSS 0 0
-
-* reference source, kit PMOS on its own supply
-Vsource_supply source_supply 0 1.5
-Vsource_gate source_gate 0 0.655
-xsource iref_source source_gate source_supply source_supply sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Viref iref_source iref 0
-
-* loop filter, preset by a weak source
+xrail VDD VSS bench_rail level={vdd}
+xreference iref VSS bench_reference
 Vcontrol control 0 0.2
-Rcontrol control vctrl 1meg
-Cfilter_shunt vctrl 0 2p
-Rfilter vctrl filter 10k
-Cfilter filter 0 20p
+xfilter control vctrl VSS bench_loop_filter
 
 * run through 1 kohm, awake from the start
-Vrun run_drive 0 {vdd}
-Rrun run_drive run 1k
-Vrun_b run_b_drive 0 0
-Rrun_b run_b_drive run_b 1k
+xrun run run_b VSS bench_run level={vdd}
 
 * unbalanced start
 * Stage 1 is pushed apart for the operating point only, because the balanced point
@@ -34,10 +20,8 @@ Rrun_b run_b_drive run_b 1k
 
 xcore vctrl iref clk_out run run_b VDD VSS clock_core
 
-* divider input, a divide-by-two flop on its own supply and 10 fF of wire
-Vdivider divider_supply 0 {vdd}
-xdivider divided divided_b clk_out divided_b divider_supply divider_supply VSS sg13g2_dfrbp_1
-Cwire clk_out 0 10f
+* divider input
+xdivider clk_out VSS bench_divider level={vdd}
 
 .save v(clk_out)
 

@@ -23,6 +23,8 @@ def device_size(path, name):
     ("benches/pushing.py", "xprobe"),
     ("benches/bias_noise.sp", "xnoise_tail1"),
     ("benches/bias_noise.sp", "xnoise_tail4"),
+    ("benches/bias_mirror_tb.sp", "XMring1"),
+    ("benches/bias_mirror_tb.sp", "XMring4"),
 ])
 def test_tail_copies_match_the_stage(path, name):
     print(f"comparing {name} in {path} with xtail of delay_cell")
@@ -32,8 +34,33 @@ def test_tail_copies_match_the_stage(path, name):
 
 
 @pytest.mark.parametrize("path, name", [
+    ("benches/bias_noise.sp", "xnoise_secondary1"),
+    ("benches/bias_noise.sp", "xnoise_secondary4"),
+    ("benches/bias_mirror_tb.sp", "XMsecondary1"),
+    ("benches/bias_mirror_tb.sp", "XMsecondary4"),
+])
+def test_secondary_tail_copies_match_the_stage(path, name):
+    print(f"comparing {name} in {path} with xsecondary_tail of delay_cell")
+    tail = device_size(ROOT / "spice" / "delay_cell.spice", "xsecondary_tail")
+    assert device_size(ROOT / path, name) == tail
+
+
+@pytest.mark.parametrize("path, name", [
+    ("benches/ring_core_tb.sp", "xdiode"),
+    ("benches/ring_core_tb.sp", "xgain_diode"),
+    ("benches/control_converter_tb.sp", "xdiode"),
+])
+def test_bias_diodes_match_the_mirror_reference(path, name):
+    print(f"comparing {name} in {path} with XMref of bias_mirror")
+    reference = device_size(ROOT / "spice" / "bias_mirror.spice", "XMref")
+    assert device_size(ROOT / path, name) == reference
+
+
+@pytest.mark.parametrize("path, name", [
     ("benches/bias_noise.sp", "xnoise_load1"),
     ("benches/bias_noise.sp", "xnoise_load8"),
+    ("benches/control_converter_tb.sp", "xload1"),
+    ("benches/control_converter_tb.sp", "xload8"),
 ])
 def test_load_copies_match_the_stage(path, name):
     print(f"comparing {name} in {path} with xload_n of delay_cell")

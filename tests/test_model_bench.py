@@ -62,3 +62,17 @@ def test_netlist_without_ring_core_fails(tmp_path):
         bench.wire_capacitors(path)
     with pytest.raises(bench.BenchError):
         bench.ring_wire_f(path)
+
+
+def test_dummy_loads_match_the_ring():
+    print("comparing the stage bench's dummy gates with xdummy_p1a of ring_core")
+    ring = next(line.split() for line in (ROOT / "spice" / "ring_core.spice").read_text().splitlines()
+                if line.startswith("xdummy_p1a "))
+    lines = bench.loads("stage", common="next_common").splitlines()
+    assert len(lines) == 4
+    for line in lines:
+        fields = line.split()
+        # gate on the stage output, drain and source on the common node of the stage it drives
+        assert fields[2] in ("stage_p", "stage_n")
+        assert fields[1] == fields[3] == "next_common"
+        assert fields[5:] == ring[5:]
