@@ -25,10 +25,10 @@ Vring1 ring1 0 0.3
 Vring2 ring2 0 0.3
 Vring3 ring3 0 pwl(0 0.3 110n 0.3 110.1n 0.25)
 Vring4 ring4 0 pwl(0 0.3 110n 0.3 110.1n 0.35)
-XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
-XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
-XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
-XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 ad=19.04p as=19.04p pd=140u ps=140u
+XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
 * secondary tails of the four stages
 Vsecondary secondary 0 0.3
@@ -40,8 +40,8 @@ XMsecondary4 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p a
 * buffer and converter tails
 Vbuffer buffer 0 0.3
 Vconverter converter 0 0.3
-XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=24u l=2u ng=8 ad=4.56p as=5.1p pd=28.56u ps=32.6u
+XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=128u l=1u ng=32 ad=24.32p as=25.52p pd=140.2u ps=148.6u
+XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=240u l=1u ng=60 ad=45.6p as=46.8p pd=262.8u ps=271.4u
 
 .control
 set num_threads=1
@@ -92,7 +92,7 @@ end
 * print figures
 let tail_ua = -1e6*tail_a
 let iref_ua = 1e6*iref_a
-let copy_error_pct = 100*(tail_ua/(3.5*iref_ua) - 1)
+let copy_error_pct = 100*(tail_ua/(4.5*iref_ua) - 1)
 let tail_ua_vds_025 = -1e6*tail_low_a
 let tail_ua_vds_035 = -1e6*tail_high_a
 let bias_settle_ns = 1e9*(settle_s - wake_s)

@@ -16,26 +16,26 @@ Vrun_b run_b 0 0
 Inoise_ref 0 noise_iref dc 100u ac 1
 xnoise_mirror noise_iref noise_tail_bias run run_b VDD VSS bias_mirror
 Vnoise_tail noise_tail_drain 0 0.3
-xnoise_tail1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
-xnoise_tail2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
-xnoise_tail3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
-xnoise_tail4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=112u l=1u ng=28 as=19.04p ad=19.04p ps=140u pd=140u
+xnoise_tail1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xnoise_tail2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xnoise_tail3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xnoise_tail4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
 xnoise_secondary1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
-xnoise_buffer noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.84p ad=6.08p ps=38.72u pd=35.04u
+xnoise_buffer noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32p ps=148.6u pd=140.2u
 Vnoise_control noise_vctrl 0 0.6
 xnoise_converter noise_vctrl noise_load_gate noise_tail_bias run VDD VSS control_converter
 Vnoise_load noise_load_drain 0 {vdd - 0.3}
-xnoise_load1 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load2 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load3 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load4 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load5 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load6 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load7 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xnoise_load8 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xnoise_load1 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load2 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load3 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load4 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load5 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load6 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load7 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load8 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 * ring with offsets on its bias
 * Series sources step tail_bias and load_gate by 10 mV to read the frequency sensitivity.

@@ -27,14 +27,14 @@ xconverter vctrl load_gate tail_bias run VDD VSS control_converter
 * the eight ring loads, drains at a mid output level
 * Keep their size equal to xload_n in delay_cell.
 Vdrain load_drain 0 {vdd - 0.3}
-xload1 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload2 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload3 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload4 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload5 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xload1 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload2 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload3 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload4 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload5 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 .save v(load_gate) i(Vdd) i(Vdrain)
 .tran 10p 60n
