@@ -40,7 +40,7 @@ XMsecondary4 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p a
 * buffer and converter tails
 Vbuffer buffer 0 0.3
 Vconverter converter 0 0.3
-XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=128u l=1u ng=32 ad=24.32p as=25.52p pd=140.2u ps=148.6u
+XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=160u l=1u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
 XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=240u l=1u ng=60 ad=45.6p as=46.8p pd=262.8u ps=271.4u
 
 .control

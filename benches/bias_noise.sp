@@ -24,7 +24,7 @@ xnoise_secondary1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=
 xnoise_secondary2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
-xnoise_buffer noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32p ps=148.6u pd=140.2u
+xnoise_buffer noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=160u l=1u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 Vnoise_control noise_vctrl 0 0.6
 xnoise_converter noise_vctrl noise_load_gate noise_tail_bias run VDD VSS control_converter
 Vnoise_load noise_load_drain 0 {vdd - 0.3}
@@ -46,10 +46,13 @@ xring_converter ring_vctrl ring_load_gate ring_tail_bias run VDD VSS control_con
 Vtail_offset ring_tail_bias_offset ring_tail_bias 0
 Vload_offset ring_load_gate_offset ring_load_gate 0
 xring p4 n4 ring_load_gate_offset ring_tail_bias_offset run VDD VSS ring_core
-xbuffer_p1 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbuffer_p2 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbuffer_n1 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbuffer_n2 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* The stand-ins sit on a copy of stage 1's common node, as the buffer's input pairs sit on a
+* tail node that follows the ring's common mode.
+Ebuffer_common buffer_common 0 xring.common1 0 1
+xbuffer_p1 buffer_common p4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_p2 buffer_common p4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n1 buffer_common n4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n2 buffer_common n4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ic v(xring.n1)={vdd} v(xring.p1)={vdd / 2}
 
 .control

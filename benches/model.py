@@ -292,7 +292,8 @@ def loads(node, wire_f=None, common="VSS"):
     """Two buffer input gates on each output of node, their channels on common.
 
     The ring's dummies sit on the common node of the stage that node drives, and the buffer
-    stand-ins on stage 4 of the ring on VSS.
+    stand-ins on stage 4 of the ring on a copy of stage 1's common node, as the buffer's input
+    pair sits on its own tail node.
     """
     lines = []
     for side in ("p", "n"):
@@ -341,7 +342,8 @@ def ring_frequency(vdd_v):
     text = prelude("model ring: the whole ring at mid control") + bias(vdd_v, CONTROL_MID_V) + f"""
 * ring under test, loaded by two buffer input gates on each stage-4 output
 xring p4 n4 load_gate tail_bias VDD VDD VSS ring_core
-{loads("ring")}
+Ebuffer_common buffer_common 0 xring.common1 0 1
+{loads("ring", common="buffer_common")}
 .ic v(xring.n1)={vdd_v:.4f} v(xring.p1)={vdd_v / 2:.4f}
 
 .save v(ring_p) v(ring_n)

@@ -81,7 +81,7 @@ echo "iref_plus held_ghz $&held_ghz tail_ua $&tail_ua"
 
 * load sensitivity, 5 mV more Vsg on the held ring at 1.2 V
 alter Iheld_extra dc=0
-let vsg_plus = vsg_hold + 0.005
+let vsg_plus = $vsg_text + 0.005
 set vsg_plus_text = "$&vsg_plus"
 alter Vheld_vsg dc=$vsg_plus_text
 tran 2p 30n

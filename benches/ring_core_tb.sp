@@ -16,19 +16,22 @@ xreference tail_bias VSS bench_reference wake=5n
 xdiode tail_bias tail_bias VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=5.44p ps=45.52u pd=40.16u
 xpark_bias tail_bias run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* load gate from a bench divider, 0.6 V below the rail
-Vload load_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd - 0.6})
-Rload load_drive load_gate 1k
+* load gate from the converter at mid control
+Vcontrol vctrl 0 0.6
+xconverter vctrl load_gate tail_bias run VDD VSS control_converter
 
 * run at 5 ns, 100 ps edges through 1 kohm
 xrun run run_b VSS bench_run level={vdd} wake=5n
 
 * ring under test, loaded by two buffer input gates on each stage-4 output
 xring p4 n4 load_gate tail_bias run VDD VSS ring_core
-xbuffer_p1 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbuffer_p2 VSS p4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbuffer_n1 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbuffer_n2 VSS n4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* The stand-ins sit on a copy of stage 1's common node, as the buffer's input pairs sit on a
+* tail node that follows the ring's common mode.
+Ebuffer_common buffer_common 0 xring.common1 0 1
+xbuffer_p1 buffer_common p4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_p2 buffer_common p4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n1 buffer_common n4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbuffer_n2 buffer_common n4 buffer_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * broken-loop stage
 * One delay_cell with its inputs held at its own output common mode, which is the
@@ -60,7 +63,7 @@ option noinit
 run
 meas tran sleep_a avg i(Vdd) from=1n to=4n
 let ring_difference = v(p4) - v(n4)
-meas tran t_first when ring_difference=0.3 rise=1 from=5.2n
+meas tran t_first when ring_difference=0.15 rise=1 from=5.2n
 meas tran t_start when v(p4)=v(n4) rise=10 from=5.2n
 meas tran t_stop when v(p4)=v(n4) rise=30 from=5.2n
 meas tran t_release when v(xring.hold_b)=0.5 rise=1 from=5.2n
