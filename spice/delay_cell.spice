@@ -3,9 +3,10 @@
 .subckt delay_cell inp inn secp secn outp outn common load_gate tail_bias run VDD VSS
 
 * swing resistors
-* 4.8 squares of rppd, about 1.3 kohm, put the loads-off frequency at ff_cold near 1.6 GHz
-xres_n outn VDD VSS rppd w=1u l=4.8u
-xres_p outp VDD VSS rppd w=1u l=4.8u
+* 4.4 squares of rppd, about 1.2 kohm, put the loads-off frequency at ff_cold near 1.7 GHz,
+* which leaves the slow corners their best reach at full control
+xres_n outn VDD VSS rppd w=1u l=4.4u
+xres_p outp VDD VSS rppd w=1u l=4.4u
 
 * primary pair
 * 52 um puts gm/ID near 14 at ff_hot with half the tail current, so the gain at the
@@ -17,7 +18,7 @@ xprimary_n outp inn common VSS sg13_lv_nmos w=52u l=0.13u ng=13 as=10.48p ad=10.
 * 36 fingers of the 4 um / 1 um mirror unit, 450 uA, at the reference's density so that
 * its Vdsat stays under the common node at the crossing at 1.08 V. Less current leaves the
 * top of the range gm-limited at the slow corners.
-xtail common tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xtail common tail_bias tail_source VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
 
 * secondary pair, gates from two stages back
 * NMOS, because at this swing a PMOS pair would sit below threshold
@@ -26,7 +27,12 @@ xsecondary_p outp secn secondary_common VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.
 
 * secondary tail
 * four mirror units, 50 uA
-xsecondary_tail secondary_common tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
+xsecondary_tail secondary_common tail_bias tail_source VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
+
+* sleep cut
+* Asleep the tails see about 1 V and leaked 20 uA at ff_hot between them. 32 um drops about
+* 8 mV at the stage's 500 uA awake, which the tail's headroom at 1.08 V still covers.
+xtail_cut tail_source run VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * cross-coupled latch
 * 1 um, so it adds a little negative conductance at the low level and never holds the stage
