@@ -15,7 +15,10 @@ xdiode tail_bias tail_bias VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=5.44
 xpark_bias tail_bias run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * control through the loop filter
+* trim is the control that gives 2.0 GHz at 1.2 V, for the saturation check at the end
+.param trim = 0.75
 Vcontrol control 0 0.6
+Vtrim trim_ref 0 {trim}
 xfilter control vctrl VSS bench_loop_filter
 
 * run and run_b through 1 kohm, rising at 20 ns
@@ -36,7 +39,7 @@ xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4
 xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
-.save v(load_gate) i(Vdd) i(Vdrain)
+.save v(load_gate) i(Vdd) i(Vdrain) v(trim_ref) @n.xconverter.xsteer_in.nsg13_lv_nmos[vds] @n.xconverter.xsteer_in.nsg13_lv_nmos[vdss] @n.xconverter.xcascode_in.nsg13_lv_nmos[vds] @n.xconverter.xcascode_in.nsg13_lv_nmos[vdss] @n.xconverter.xfull_in.nsg13_lv_nmos[vds] @n.xconverter.xfull_in.nsg13_lv_nmos[vdss] @n.xconverter.xsteer_ref.nsg13_lv_nmos[vds] @n.xconverter.xsteer_ref.nsg13_lv_nmos[vdss] @n.xconverter.xcascode_ref.nsg13_lv_nmos[vds] @n.xconverter.xcascode_ref.nsg13_lv_nmos[vdss] @n.xconverter.xfull_ref.nsg13_lv_nmos[vds] @n.xconverter.xfull_ref.nsg13_lv_nmos[vdss]
 .tran 10p 60n
 
 .control
@@ -87,6 +90,54 @@ let load_100 = 1e6 * loads_100 / 8
 echo "load_gate_100_v = $&gate_100"
 echo "converter_100_ua = $&converter_100"
 echo "load_100_ua = $&load_100"
+
+* saturation margin of each steering and full-scale device at the trimmed control
+meas tran trim_value avg v(trim_ref) from=55n to=60n
+set trim_text = "$&trim_value"
+alter Vcontrol dc=$trim_text
+tran 10p 60n
+echo "trim_v = $trim_text"
+meas tran steer_in_vds avg @n.xconverter.xsteer_in.nsg13_lv_nmos[vds] from=55n to=60n
+meas tran steer_in_vdsat avg @n.xconverter.xsteer_in.nsg13_lv_nmos[vdss] from=55n to=60n
+let steer_in_margin_v = steer_in_vds - steer_in_vdsat
+echo "steer_in_margin_v = $&steer_in_margin_v"
+meas tran cascode_in_vds avg @n.xconverter.xcascode_in.nsg13_lv_nmos[vds] from=55n to=60n
+meas tran cascode_in_vdsat avg @n.xconverter.xcascode_in.nsg13_lv_nmos[vdss] from=55n to=60n
+let cascode_in_margin_v = cascode_in_vds - cascode_in_vdsat
+echo "cascode_in_margin_v = $&cascode_in_margin_v"
+meas tran full_in_vds avg @n.xconverter.xfull_in.nsg13_lv_nmos[vds] from=55n to=60n
+meas tran full_in_vdsat avg @n.xconverter.xfull_in.nsg13_lv_nmos[vdss] from=55n to=60n
+let full_in_margin_v = full_in_vds - full_in_vdsat
+echo "full_in_margin_v = $&full_in_margin_v"
+meas tran steer_ref_vds avg @n.xconverter.xsteer_ref.nsg13_lv_nmos[vds] from=55n to=60n
+meas tran steer_ref_vdsat avg @n.xconverter.xsteer_ref.nsg13_lv_nmos[vdss] from=55n to=60n
+let steer_ref_margin_v = steer_ref_vds - steer_ref_vdsat
+echo "steer_ref_margin_v = $&steer_ref_margin_v"
+meas tran cascode_ref_vds avg @n.xconverter.xcascode_ref.nsg13_lv_nmos[vds] from=55n to=60n
+meas tran cascode_ref_vdsat avg @n.xconverter.xcascode_ref.nsg13_lv_nmos[vdss] from=55n to=60n
+let cascode_ref_margin_v = cascode_ref_vds - cascode_ref_vdsat
+echo "cascode_ref_margin_v = $&cascode_ref_margin_v"
+meas tran full_ref_vds avg @n.xconverter.xfull_ref.nsg13_lv_nmos[vds] from=55n to=60n
+meas tran full_ref_vdsat avg @n.xconverter.xfull_ref.nsg13_lv_nmos[vdss] from=55n to=60n
+let full_ref_margin_v = full_ref_vds - full_ref_vdsat
+echo "full_ref_margin_v = $&full_ref_margin_v"
+let margin_min_v = steer_in_margin_v
+if cascode_in_margin_v < margin_min_v
+  let margin_min_v = cascode_in_margin_v
+end
+if full_in_margin_v < margin_min_v
+  let margin_min_v = full_in_margin_v
+end
+if steer_ref_margin_v < margin_min_v
+  let margin_min_v = steer_ref_margin_v
+end
+if cascode_ref_margin_v < margin_min_v
+  let margin_min_v = cascode_ref_margin_v
+end
+if full_ref_margin_v < margin_min_v
+  let margin_min_v = full_ref_margin_v
+end
+echo "converter_margin_min_v = $&margin_min_v"
 
 .endc
 

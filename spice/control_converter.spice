@@ -42,6 +42,15 @@ xreference_copy reference_middle tail_bias VSS VSS sg13_lv_nmos w=4u l=1u ng=1 a
 * The cascode's gate on the reference holds the copy's drain still as the rail moves, which
 * took the reference's drift from 32 mV to 5 mV over the supply range at ss_cold.
 xreference_cascode reference_gate reference reference_middle VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* start-up
+* The cascode's gate on its own output makes zero current a stable state. While the
+* reference is low, a weak inverter powered from run turns on a pull-down on the PMOS diode,
+* which starts the loop, and once the reference passes about 0.4 V it lets go. Asleep run
+* is low, so the inverter cannot turn it on.
+xstart_inverter_p start_gate reference run VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstart_inverter_n start_gate reference VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstart reference_gate start_gate VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreference_mirror reference_gate reference_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xreference_source reference reference_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xreference_resistor reference reference_foot VSS rppd w=1u l=60u
