@@ -25,10 +25,10 @@ Vring1 ring1 0 0.3
 Vring2 ring2 0 0.3
 Vring3 ring3 0 pwl(0 0.3 110n 0.3 110.1n 0.25)
 Vring4 ring4 0 pwl(0 0.3 110n 0.3 110.1n 0.35)
-XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
-XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
-XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
-XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+XMring1 ring1 tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.2u ps=218.8u
+XMring2 ring2 tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.2u ps=218.8u
+XMring3 ring3 tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.2u ps=218.8u
+XMring4 ring4 tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 ad=36.48p as=37.68p pd=210.2u ps=218.8u
 
 * secondary tails of the four stages
 Vsecondary secondary 0 0.3
@@ -41,7 +41,7 @@ XMsecondary4 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p a
 Vbuffer buffer 0 0.3
 Vconverter converter 0 0.3
 XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=160u l=1u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
-XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=240u l=1u ng=60 ad=45.6p as=46.8p pd=262.8u ps=271.4u
+XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=200u l=1u ng=50 ad=38p as=39.2p pd=219u ps=227.6u
 
 .control
 set num_threads=1
@@ -92,7 +92,7 @@ end
 * print figures
 let tail_ua = -1e6*tail_a
 let iref_ua = 1e6*iref_a
-let copy_error_pct = 100*(tail_ua/(4.5*iref_ua) - 1)
+let copy_error_pct = 100*(tail_ua/(6*iref_ua) - 1)
 let tail_ua_vds_025 = -1e6*tail_low_a
 let tail_ua_vds_035 = -1e6*tail_high_a
 let bias_settle_ns = 1e9*(settle_s - wake_s)

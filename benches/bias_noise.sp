@@ -16,10 +16,10 @@ Vrun_b run_b 0 0
 Inoise_ref 0 noise_iref dc 100u ac 1
 xnoise_mirror noise_iref noise_tail_bias run run_b VDD VSS bias_mirror
 Vnoise_tail noise_tail_drain 0 0.3
-xnoise_tail1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
-xnoise_tail2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
-xnoise_tail3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
-xnoise_tail4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xnoise_tail1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+xnoise_tail2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+xnoise_tail3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+xnoise_tail4 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 xnoise_secondary1 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary2 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xnoise_secondary3 noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u

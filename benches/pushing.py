@@ -82,7 +82,7 @@ xdivider clk_out VSS bench_divider level={rail_v:.6f}
 Eprobe_gate probe_gate 0 xcore.tail_bias 0 1
 Eprobe_drain probe_copy 0 xcore.xring.common1 0 1
 Vprobe probe_copy probe_drain 0
-xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 
 .ic v(xcore.xring.n1)={rail_v:.4f} v(xcore.xring.p1)={rail_v / 2:.4f}
 .save v(clk_out) v(VDD) v(xcore.load_gate) i(v.xrail.vsource) i(v.xreference.vmeter) i(Vprobe)

@@ -33,7 +33,7 @@ xheld_divider held_clk_out VSS bench_divider level={vdd}
 Eprobe_gate probe_gate 0 held_tail_bias 0 1
 Eprobe_drain probe_copy 0 xheld_ring.common1 0 1
 Vprobe probe_copy probe_drain 0
-xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 
 .ic v(xcore.xring.n1)={vdd} v(xcore.xring.p1)={vdd / 2} v(xheld_ring.n1)={vdd} v(xheld_ring.p1)={vdd / 2}
 .save v(VDD) v(xcore.p4) v(xcore.n4) v(held_p4) v(held_n4) v(xcore.load_gate) i(Vprobe)

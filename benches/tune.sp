@@ -29,7 +29,7 @@ xdivider clk_out VSS bench_divider level={vdd}
 * Keep its size equal to xtail in delay_cell.
 Eprobe_gate probe_gate 0 xcore.tail_bias 0 1
 Eprobe_drain probe_drain 0 xcore.xring.common1 0 1
-xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+xprobe probe_drain probe_gate 0 0 sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 
 .save @n.xprobe.nsg13_lv_nmos[vdss] v(VDD) v(xcore.xring.p1) v(xcore.xring.n1) v(xcore.xring.p2) v(xcore.xring.n2) v(xcore.xring.p3) v(xcore.xring.n3) v(xcore.p4) v(xcore.n4) v(clk_out) v(vctrl) v(xcore.load_gate) v(xcore.xring.common1)
 

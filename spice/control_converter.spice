@@ -19,16 +19,17 @@ xsteer_ref VDD reference steer_ref VSS sg13_lv_nmos w=60u l=0.3u ng=15 as=12p ad
 xdegen steer_in steer_ref VSS rppd w=1u l=1u
 
 * full-scale current
-* Two copies of 29 tail units each, 725 uA in all. Without the cascodes the copies ran 8 %
-* high at ff_hot, where their drains sit 0.3 V above the reference's, and the ring's swing
-* there shrank to 0.15 V before the slow corners reached 2.2 GHz.
-xfull_in full_in tail_bias VSS VSS sg13_lv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
-xfull_ref full_ref tail_bias VSS VSS sg13_lv_nmos w=116u l=1u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
+* Two copies of 24 tail units each, 600 uA in all, half a stage's tail current into each load
+* at full control. More speeds the top of the range at the slow corners, but the loads then
+* pull the stage's gain at its crossing under 2 at ff_hot. Uncascoded, the copies ran 8 %
+* high at ff_hot, where their drains sit 0.3 V above the reference's.
+xfull_in full_in tail_bias VSS VSS sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xfull_ref full_ref tail_bias VSS VSS sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 
 * cascodes
 * gates on the reference, which puts the copies' drains near 0.16 V at ss_cold and 0.2 V at ff_hot
-xcascode_in steer_in reference full_in VSS sg13_lv_nmos w=116u l=0.3u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
-xcascode_ref steer_ref reference full_ref VSS sg13_lv_nmos w=116u l=0.3u ng=29 as=22.64p ad=22.64p ps=131.3u pd=131.3u
+xcascode_in steer_in reference full_in VSS sg13_lv_nmos w=96u l=0.3u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xcascode_ref steer_ref reference full_ref VSS sg13_lv_nmos w=96u l=0.3u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 
 * floor current
 * one tail unit keeps load_gate defined below the steering range

@@ -9,16 +9,17 @@ xres_n outn VDD VSS rppd w=1u l=4.4u
 xres_p outp VDD VSS rppd w=1u l=4.4u
 
 * primary pair
-* 52 um puts gm/ID near 14 at ff_hot with half the tail current, so the gain at the
-* crossing holds where the swing is smallest
-xprimary_p outn inp common VSS sg13_lv_nmos w=52u l=0.13u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
-xprimary_n outp inn common VSS sg13_lv_nmos w=52u l=0.13u ng=13 as=10.48p ad=10.48p ps=61.24u pd=61.24u
+* 64 um puts gm/ID near 14 at ff_hot with half the tail current. A wider pair gave more
+* gain but lost more speed to its own gate load, so gain times speed fell.
+xprimary_p outn inp common VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xprimary_n outp inn common VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * tail
-* 36 fingers of the 4 um / 1 um mirror unit, 450 uA, at the reference's density so that
-* its Vdsat stays under the common node at the crossing at 1.08 V. Less current leaves the
-* top of the range gm-limited at the slow corners.
-xtail common tail_bias tail_source VSS sg13_lv_nmos w=144u l=1u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+* 48 fingers of the 4 um / 1 um mirror unit, 600 uA, at the reference's density so that
+* its Vdsat stays under the common node at the crossing at 1.08 V. The stage's gain at the
+* crossing is gm x R, so at a given speed it grows with the current, and 450 uA left it
+* under 2 at ff_hot at full control.
+xtail common tail_bias tail_source VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 
 * secondary pair, gates from two stages back
 * NMOS, because at this swing a PMOS pair would sit below threshold
@@ -30,9 +31,9 @@ xsecondary_p outp secn secondary_common VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.
 xsecondary_tail secondary_common tail_bias tail_source VSS sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 
 * sleep cut
-* Asleep the tails see about 1 V and leaked 20 uA at ff_hot between them. 32 um drops about
-* 8 mV at the stage's 500 uA awake, which the tail's headroom at 1.08 V still covers.
-xtail_cut tail_source run VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* Asleep the tails see about 1 V, and without the cut the macro drew 19.8 uA at ff_hot.
+* 40 um drops under 10 mV at the stage's 650 uA awake, counted in the tail's headroom.
+xtail_cut tail_source run VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
 * cross-coupled latch
 * 1 um, so it adds a little negative conductance at the low level and never holds the stage
