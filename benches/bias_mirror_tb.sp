@@ -41,7 +41,7 @@ XMsecondary4 secondary tail_bias VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p a
 Vbuffer buffer 0 0.3
 Vconverter converter 0 0.3
 XMbuffer buffer tail_bias VSS VSS sg13_lv_nmos w=160u l=1u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
-XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=200u l=1u ng=50 ad=38p as=39.2p pd=219u ps=227.6u
+XMconverter converter tail_bias VSS VSS sg13_lv_nmos w=152u l=1u ng=38 ad=28.88p as=30.08p pd=166.4u ps=175u
 
 .control
 set num_threads=1

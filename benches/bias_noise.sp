@@ -28,14 +28,14 @@ xnoise_buffer noise_tail_drain noise_tail_bias VSS VSS sg13_lv_nmos w=160u l=1u 
 Vnoise_control noise_vctrl 0 0.6
 xnoise_converter noise_vctrl noise_load_gate noise_tail_bias run VDD VSS control_converter
 Vnoise_load noise_load_drain 0 {vdd - 0.3}
-xnoise_load1 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load2 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load3 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load4 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load5 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load6 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load7 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xnoise_load8 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xnoise_load1 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load2 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load3 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load4 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load5 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load6 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load7 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnoise_load8 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 * ring with offsets on its bias
 * Series sources step tail_bias and load_gate by 10 mV to read the frequency sensitivity.

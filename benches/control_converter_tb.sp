@@ -30,14 +30,14 @@ xconverter vctrl load_gate tail_bias run VDD VSS control_converter
 * the eight ring loads, drains at a mid output level
 * Keep their size equal to xload_n in delay_cell.
 Vdrain load_drain 0 {vdd - 0.3}
-xload1 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload2 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload3 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload4 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload5 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xload1 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload2 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload3 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload4 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload5 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload6 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload7 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload8 load_drain load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 .save v(load_gate) i(Vdd) i(Vdrain) v(trim_ref) @n.xconverter.xsteer_in.nsg13_lv_nmos[vds] @n.xconverter.xsteer_in.nsg13_lv_nmos[vdss] @n.xconverter.xcascode_in.nsg13_lv_nmos[vds] @n.xconverter.xcascode_in.nsg13_lv_nmos[vdss] @n.xconverter.xfull_in.nsg13_lv_nmos[vds] @n.xconverter.xfull_in.nsg13_lv_nmos[vdss] @n.xconverter.xsteer_ref.nsg13_lv_nmos[vds] @n.xconverter.xsteer_ref.nsg13_lv_nmos[vdss] @n.xconverter.xcascode_ref.nsg13_lv_nmos[vds] @n.xconverter.xcascode_ref.nsg13_lv_nmos[vdss] @n.xconverter.xfull_ref.nsg13_lv_nmos[vds] @n.xconverter.xfull_ref.nsg13_lv_nmos[vdss]
 .tran 10p 60n

@@ -3,9 +3,9 @@
 .subckt control_converter vctrl load_gate tail_bias run VDD VSS
 
 * PMOS diode on VDD
-* 40 um, twice each 20 um load at the loads' L, so every load carries half the diode
+* 24 um, twice each 12 um load at the loads' L, so every load carries half the diode
 * current whatever the rail
-xdiode load_gate load_gate VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xdiode load_gate load_gate VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * steering pair
 * vctrl steers the full-scale current between the diode and VDD against the reference.
@@ -19,17 +19,17 @@ xsteer_ref VDD reference steer_ref VSS sg13_lv_nmos w=60u l=0.3u ng=15 as=12p ad
 xdegen steer_in steer_ref VSS rppd w=1u l=1u
 
 * full-scale current
-* Two copies of 24 tail units each, 600 uA in all, half a stage's tail current into each load
-* at full control. More speeds the top of the range at the slow corners, but the loads then
-* pull the stage's gain at its crossing under 2 at ff_hot. Uncascoded, the copies ran 8 %
+* Two copies of 18 tail units each, 450 uA in all, so full control puts 0.375 of a stage's tail
+* current into each load. More speeds the top of the range, but the loads' conductance then
+* pulls the stage's gain at its crossing under 2 at ff_hot. Uncascoded, the copies ran 8 %
 * high at ff_hot, where their drains sit 0.3 V above the reference's.
-xfull_in full_in tail_bias VSS VSS sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xfull_ref full_ref tail_bias VSS VSS sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xfull_in full_in tail_bias VSS VSS sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+xfull_ref full_ref tail_bias VSS VSS sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 
 * cascodes
 * gates on the reference, which puts the copies' drains near 0.16 V at ss_cold and 0.2 V at ff_hot
-xcascode_in steer_in reference full_in VSS sg13_lv_nmos w=96u l=0.3u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xcascode_ref steer_ref reference full_ref VSS sg13_lv_nmos w=96u l=0.3u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xcascode_in steer_in reference full_in VSS sg13_lv_nmos w=72u l=0.3u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+xcascode_ref steer_ref reference full_ref VSS sg13_lv_nmos w=72u l=0.3u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 
 * floor current
 * one tail unit keeps load_gate defined below the steering range
@@ -37,8 +37,8 @@ xfloor load_gate tail_bias VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p
 
 * reference
 * A tail unit copied through a PMOS mirror into rppd and an NMOS diode sets the pair's
-* other gate one Vgs plus about 0.2 V above VSS, so the steering point follows Vtn and
-* not the rail.
+* other gate one Vgs plus about 0.13 V above VSS, so the steering point follows Vtn and
+* not the rail, and 0.6 V of control sits in the upper half of the range at tt.
 xreference_copy reference_middle tail_bias VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The cascode's gate on the reference holds the copy's drain still as the rail moves, which
 * took the reference's drift from 32 mV to 5 mV over the supply range at ss_cold.
@@ -54,7 +54,7 @@ xstart_inverter_n start_gate reference VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.
 xstart reference_gate start_gate VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreference_mirror reference_gate reference_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xreference_source reference reference_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreference_resistor reference reference_foot VSS rppd w=1u l=60u
+xreference_resistor reference reference_foot VSS rppd w=1u l=40u
 xreference_diode reference_foot reference_foot VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reference hold

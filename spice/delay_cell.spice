@@ -3,16 +3,17 @@
 .subckt delay_cell inp inn secp secn outp outn common load_gate tail_bias run VDD VSS
 
 * swing resistors
-* 4.4 squares of rppd, about 1.2 kohm, put the loads-off frequency at ff_cold near 1.7 GHz,
-* which leaves the slow corners their best reach at full control
-xres_n outn VDD VSS rppd w=1u l=4.4u
-xres_p outp VDD VSS rppd w=1u l=4.4u
+* 4.2 squares of rppd, about 1.15 kohm, put the loads-off frequency at ff_cold near 1.75 GHz
+* with the drawn wiring. Shorter raises the top of the range but takes gain at the crossing.
+xres_n outn VDD VSS rppd w=1u l=4.2u
+xres_p outp VDD VSS rppd w=1u l=4.2u
 
 * primary pair
-* 64 um puts gm/ID near 14 at ff_hot with half the tail current. A wider pair gave more
-* gain but lost more speed to its own gate load, so gain times speed fell.
-xprimary_p outn inp common VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xprimary_n outp inn common VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+* 32 um at 300 uA a side, gm/ID near 12 at ff_hot. The pair's gate is the largest load on the
+* node before it, so gain times speed at ff_hot rose from 4.0 to 4.4 GHz going from 64 to 32 um,
+* and the gain at the smallest swing is held by the stage current instead.
+xprimary_p outn inp common VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xprimary_n outp inn common VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * tail
 * 48 fingers of the 4 um / 1 um mirror unit, 600 uA, at the reference's density so that
@@ -41,10 +42,10 @@ xlatch_n outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xlatch_p outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * loads on load_gate
-* 20 um, half the converter diode, so that at full control they need only 0.7 V of Vsg at
-* ss_cold and leave the converter's input device some drain voltage at 1.08 V
-xload_n outn load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xload_p outp load_gate VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+* 12 um, half the converter diode. Wider loads add drain capacitance and no speed, since the
+* top of the range is set by the stage's gain, not by the loads' drive.
+xload_n outn load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xload_p outp load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 * park switches
 * minimum width, since asleep the resistors already hold the outputs at VDD
