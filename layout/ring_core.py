@@ -12,20 +12,21 @@ import gdstk
 
 # Device sizes: kind, total width, length and fingers
 SIZES = {
-    "xres_n": ("rppd", 1.0, 6.0, 1),
-    "xres_p": ("rppd", 1.0, 6.0, 1),
-    "xres_dummy_left": ("rppd", 1.0, 6.0, 1),
-    "xres_dummy_right": ("rppd", 1.0, 6.0, 1),
-    "xprimary_p": ("nmos", 40.0, 0.13, 10),
-    "xprimary_n": ("nmos", 40.0, 0.13, 10),
-    "xtail": ("nmos", 112.0, 1.0, 28),
+    "xres_n": ("rppd", 1.0, 4.4, 1),
+    "xres_p": ("rppd", 1.0, 4.4, 1),
+    "xres_dummy_left": ("rppd", 1.0, 4.4, 1),
+    "xres_dummy_right": ("rppd", 1.0, 4.4, 1),
+    "xprimary_p": ("nmos", 64.0, 0.13, 16),
+    "xprimary_n": ("nmos", 64.0, 0.13, 16),
+    "xtail": ("nmos", 192.0, 1.0, 48),
     "xsecondary_n": ("nmos", 8.0, 0.13, 2),
     "xsecondary_p": ("nmos", 8.0, 0.13, 2),
     "xsecondary_tail": ("nmos", 16.0, 1.0, 4),
+    "xtail_cut": ("nmos", 40.0, 0.13, 10),
     "xlatch_n": ("pmos", 1.0, 0.13, 1),
     "xlatch_p": ("pmos", 1.0, 0.13, 1),
-    "xload_n": ("pmos", 8.0, 0.13, 2),
-    "xload_p": ("pmos", 8.0, 0.13, 2),
+    "xload_n": ("pmos", 20.0, 0.13, 5),
+    "xload_p": ("pmos", 20.0, 0.13, 5),
     "xpark_n": ("pmos", 0.5, 0.13, 1),
     "xpark_p": ("pmos", 0.5, 0.13, 1),
     "xhold": ("pmos", 1.0, 0.13, 1),
@@ -48,25 +49,31 @@ STAGES = [
 CORE_PORTS = ["p4", "n4", "load_gate", "tail_bias", "run", "VDD", "VSS"]
 PROBES = ["p1", "n1", "p2", "n2", "p3", "n3", "common1", "common2", "common3", "common4", "hold_b"]
 
-# Metal4 buses over the input pairs, bottom to top: each p net mirrors its n net about the
-# VSS shield, and neighbours are one stage (45 degrees) apart
+# Buses over the input pairs, bottom to top: each p net mirrors its n net about the VSS
+# shield, and neighbours are one stage (45 degrees) apart. Every other bus is on Metal5,
+# which doubles the same-layer spacing of neighbouring phases and cuts their coupling.
 BUSES = ["n1", "p4", "p3", "p2", "VSS", "n2", "n3", "n4", "p1"]
+BUS_LAYERS = ["m4", "m5"]
 
 # Metal3 spines, x from the stage centre; a pair of roles sits at -x and +x
 SPINES = {
-    "scom": [0.0], "inp": [-0.5], "inn": [0.5], "secp": [-1.0], "secn": [1.0],
-    "outn": [-1.5], "outp": [1.5], "common": [-3.0, 3.0], "VSS": [-2.5, 2.5], "VDD": [-0.5, 0.5],
+    "scom": [0.0], "inp": [-1.0], "inn": [1.0], "secp": [-2.0], "secn": [2.0],
+    "outn": [-3.0], "outp": [3.0], "common": [-5.0, 5.0], "VDD": [-1.0, 1.0],
+    "tail_source": [-4.0, -3.0, -2.0, -1.0, 1.0, 2.0, 3.0, 4.0],
 }
-AUX_SPINES = {"VDD": 0.4, "VSS": 0.9, "sense": 1.4, "hold_b": 1.9, "tail_bias": 2.4}
+# The detector's sense node is charged by well under 1 uA, so its spine sits between the
+# rails and away from hold_b, whose rise would couple back into it and delay the release.
+AUX_SPINES = {"VDD": 0.4, "sense": 0.9, "VSS": 1.4, "hold_b": 1.9, "tail_bias": 2.4, "run": 2.9}
 MIRROR = {"outn": "outp", "inp": "inn", "secp": "secn"}
 PARTNER = {**MIRROR, **{value: key for key, value in MIRROR.items()}}
 
 # Layers
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "psd": (14, 0), "nwell": (31, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "psd": (14, 0), "nwell": (31, 0),
 }
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
 
 # Rule values
 GRID = 0.005
@@ -75,14 +82,15 @@ CONT_PITCH = 0.34
 VIA = 0.19
 VIA_PAD = 0.145            # half a via and the 0.05 endcap
 TRACK = 0.42               # Metal2 track pitch
-WIRE = 0.2                 # Metal2 to Metal4 width
+WIRE = 0.2                 # Metal2 to Metal5 width
 MIN_STRAP = 0.72           # shortest Metal2 piece (M2.d)
 ISLAND_GAP = 0.81          # column to column across an Activ break
 MARGIN = 0.15              # Activ to the stage edge
-TAIL_PER_ROW = 8
+TAIL_PER_ROW = 11
 RES_OFFSET = 1.0           # least resistor centre from the stage edge
 WELL_GAP = 0.5             # NWell to the resistors' pSD
 RAIL_VIA_PITCH = 0.84
+VIA_STEP = 0.41            # via to via on one heavy track
 SPREAD_CLEARANCE = 0.6     # top source or drain track below the gate tracks
 TIE_LU = 20.0
 SPACING = {
@@ -145,7 +153,7 @@ def check_netlist(path):
     for line in read_lines(path):
         if line.lower().startswith(".include"):
             files.append(os.path.join(os.path.dirname(path), line.split()[1].strip("'\"")))
-    used, devices = set(), 0
+    used, devices, stage_devices = set(), 0, set()
     for source in files:
         subcircuit = None
         for line in read_lines(source):
@@ -168,6 +176,8 @@ def check_netlist(path):
             key, (kind, width, length, fingers) = size_row(tokens[0])
             used.add(key)
             devices += 1
+            if subcircuit == "delay_cell" and kind != "rppd":
+                stage_devices.add(tokens[0])
             kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
             found = (kinds.get(model, model), spice_number(parameters["w"]) * 1e6,
                      spice_number(parameters["l"]) * 1e6, int(spice_number(parameters.get("ng", "1"))))
@@ -179,7 +189,7 @@ def check_netlist(path):
     stale = sorted(set(SIZES) - used)
     if stale:
         raise LayoutError(f"the size table has rows for no netlist device: {', '.join(stale)}")
-    return devices
+    return devices, stage_devices
 
 
 # Kit cells
@@ -284,7 +294,8 @@ class Island:
 
 def tail_rows():
     """Fingers of the long-channel devices, in rows of TAIL_PER_ROW."""
-    fingers = chain("xtail", "tail_bias", "VSS", "common") + chain("xsecondary_tail", "tail_bias", "VSS", "scom")
+    fingers = (chain("xtail", "tail_bias", "tail_source", "common") +
+               chain("xsecondary_tail", "tail_bias", "tail_source", "scom"))
     rows = [fingers[start:start + TAIL_PER_ROW] for start in range(0, len(fingers), TAIL_PER_ROW)]
     return [split(row) for row in rows]
 
@@ -305,8 +316,9 @@ def stage_bands(index):
         "secpair": ([dummies[0]] if dummies else []) +
                    [interdigitated("xsecondary_n", "xsecondary_p", "secp", "secn", "outn", "outp", "scom")] +
                    ([dummies[1]] if dummies else []),
-        "loads": [chain("xload_n", "load_gate", "VDD", "outn"), latch, chain("xload_p", "load_gate", "VDD", "outp")],
+        "loads": [chain("xload_n", "load_gate", "VDD", "outn"), latch, chain("xload_p", "load_gate", "outp", "VDD")],
         "park": [chain("xpark_n", "run", "outn", "VDD") + chain("xpark_p", "run", "VDD", "outp")],
+        "cut": [chain("xtail_cut", "run", "VSS", "tail_source")],
     }
     for number, row in enumerate(tail_rows()):
         bands[f"tail{number + 1}"] = row
@@ -342,15 +354,20 @@ SENSE_X = 0.91             # right Activ edge of the upright xsense_p
 # tracks by slot) and the source and drain tracks by slot. A slot may hold two roles whose
 # tracks lie apart, or none. Tracks of a p net and its n net are kept apart, because they
 # swing in antiphase, and "spread" sets the source and drain tracks evenly over the fingers.
+# In the pair row outn and outp take the upper two spread slots, 1.6 um apart, so that both
+# lie equally far from the VSS tie row below. "tie" names the source columns that drop in
+# Metal1 onto the "rail" tie row, and "double" the track drawn two vias high.
 def band_plan(tails):
-    plan = [("vss_rail", "ptap", None, None, None)]
+    plan = [("vss_rail", "ptap", None, None, None),
+            ("cut", "nmos", "run", None, {"stage": ["tail_source"], "tie": "VSS", "rail": "vss_rail",
+                                          "double": "tail_source"})]
     for number in range(tails):
-        plan.append((f"tail{number + 1}", "nmos", "tail_bias", None, {"stage": ["VSS", "common", "scom"],
+        plan.append((f"tail{number + 1}", "nmos", "tail_bias", None, {"stage": ["tail_source", "common", "scom"],
                                                                       "spread": True}))
     plan += [
         ("vss_tie", "ptap", None, None, None),
         ("pair", "nmos", None, {"stage": ["inp", None, "inn"], "aux": ["tail_bias", "sense"]},
-         {"stage": ["outn", "common", "outp"], "aux": ["sense", "VSS", "hold_b"], "spread": True}),
+         {"stage": ["common", "outn", "outp"], "aux": ["sense", "VSS", "hold_b"], "spread": True}),
         ("secpair", "nmos", None, {"stage": ["secp", ("inp", "inn"), "secn"]},
          {"stage": ["common", "outn", "scom", "outp"], "spread": True}),
         ("loads", "pmos", None, {"stage": ["outn", "load_gate", ("outp", "hold_b")],
@@ -410,6 +427,8 @@ class Core:
         nets = dict(zip(PORTS, STAGES[column]))
         if role == "scom":
             return f"xstage{column + 1}/secondary_common"
+        if role == "tail_source":
+            return f"xstage{column + 1}/tail_source"
         return nets.get(role, role)
 
     def landing(self, column, role, y):
@@ -467,9 +486,18 @@ class Core:
         for slot, roles in enumerate(drain_slots.get(group, [])):
             for role in (roles if isinstance(roles, tuple) else (roles,)):
                 track_y[role] = y + 0.145 + slot * pitch
-        for role in {net for _, net, _ in columns}:
+        tie = drain_slots.get("tie")
+        for role in {net for _, net, _ in columns} - {tie}:
             if role not in track_y:
                 raise LayoutError(f"band {name} has no track for {role}")
+
+        # Tie columns run down in Metal1 onto the substrate tie row below the band
+        if tie:
+            rail = self.band_y[drain_slots["rail"]][0] + 0.28
+            for cx, net, _ in columns:
+                if net == tie:
+                    draw.box("m1", cx - 0.08, rail - 0.1, cx + 0.08, y + 0.3, self.net(column, tie))
+
         reach = {role: max(ty, track_y.get(PARTNER.get(role), ty)) for role, ty in track_y.items()}
         spans = {}
         for role, ty in track_y.items():
@@ -484,14 +512,21 @@ class Core:
                 if abs(other_y - ty) < 1e-6 and low < other_high + 0.21 and other_low < high + 0.21:
                     raise LayoutError(f"band {name}: the {role} and {other} tracks share a slot and meet")
             spans[role] = (ty, low, high)
+            # A heavy track is two tracks wide, with two vias at every column and spine
+            rows = [ty, ty + VIA_STEP] if role == drain_slots.get("double") else [ty]
             for cx, island in columns_here:
                 if reach[role] + VIA_PAD > y + island.width:
                     # Metal1 of a short finger column up to its track, or its partner's
                     draw.box("m1", cx - 0.08, y, cx + 0.08, reach[role] + VIA_PAD, self.net(column, role))
-                draw.box("m1", cx - 0.105, ty - VIA_PAD, cx + 0.105, ty + VIA_PAD, self.net(column, role))
-                draw.via("via1", cx, ty, self.net(column, role))
-            draw.strap(ty, xs + self.spine_xs(column, role), self.net(column, role))
-            self.landing(column, role, ty)
+                draw.box("m1", cx - 0.105, ty - VIA_PAD, cx + 0.105, rows[-1] + VIA_PAD, self.net(column, role))
+                for row in rows:
+                    draw.via("via1", cx, row, self.net(column, role))
+            for row in rows:
+                draw.strap(row, xs + self.spine_xs(column, role), self.net(column, role))
+                self.landing(column, role, row)
+            if len(rows) > 1:
+                points = xs + self.spine_xs(column, role)
+                draw.box("m2", min(points) - VIA_PAD, ty, max(points) + VIA_PAD, rows[-1], self.net(column, role))
 
         # Gates on one Metal1 bar, or on Metal2 tracks with sticks of equal length
         g0 = y + top
@@ -646,10 +681,10 @@ class Core:
                     self.draw_sense(y, top, gate_slots["aux"], extent["m1"][1])
                 # Global gate bar across the core
                 if bar:
-                    low = 0.3 if bar == "tail_bias" else self.aux_width
+                    low = 0.3 if bar in AUX_SPINES else self.aux_width
                     draw.box("m1", low, y + top + 0.18, self.right - 0.3, y + top + 0.54, bar)
                     self.bars.append((bar, y + top + 0.36, low))
-                    if bar == "tail_bias":
+                    if bar in AUX_SPINES:
                         draw.stack(AUX_SPINES[bar], y + top + 0.36, bar, -1)
                         self.landing("aux", bar, y + top + 0.36)
             elif kind == "ptap":
@@ -754,12 +789,13 @@ class Core:
             self.reach.setdefault((column, role), []).append(head)
 
     def draw_buses(self):
-        """Ring phases on Metal4, spread evenly over the pair and secondary pair rows."""
+        """Ring phases on Metal4 and Metal5, spread evenly over the pair and secondary pair rows."""
         draw = self.draw
         low = self.band_y["pair"][0] + 0.3
         high = self.band_y["secpair"][0] + self.band_y["secpair"][2]
         pitch = max(TRACK, 2 * GRID * int((high - low) / (len(BUSES) - 1) / (2 * GRID)))
         self.bus_y = {net: snap(low + slot * pitch) for slot, net in enumerate(BUSES)}
+        self.bus_layer = {net: BUS_LAYERS[slot % 2] for slot, net in enumerate(BUSES)}
         taps = {net: [] for net in BUSES}
         for column in range(len(STAGES)):
             for role in ("outn", "outp", "inp", "inn", "secp", "secn"):
@@ -774,7 +810,19 @@ class Core:
             xs = taps[net] + taps.get(partner, [])
             self.bus_span[net] = (min(xs) - VIA_PAD, max(xs) + VIA_PAD)
             y = self.bus_y[net]
-            draw.box("m4", min(xs) - VIA_PAD, y - WIRE / 2, max(xs) + VIA_PAD, y + WIRE / 2, net)
+            layer = self.bus_layer[net]
+            draw.box(layer, min(xs) - VIA_PAD, y - WIRE / 2, max(xs) + VIA_PAD, y + WIRE / 2, net)
+
+            # The shield is drawn on both layers, so the Metal5 pair either side of it sees it too
+            if net == "VSS":
+                draw.box("m5", min(xs) - VIA_PAD, y - WIRE / 2, max(xs) + VIA_PAD, y + WIRE / 2, net)
+                draw.via("via4", AUX_SPINES["VSS"], y, net)
+
+            # Metal5 taps stand on a Metal4 pad over the spine's Via3
+            if layer == "m5":
+                for x in taps[net]:
+                    draw.via("via4", x, y, net)
+                    draw.box("m4", x - WIRE / 2, y - MIN_STRAP / 2, x + WIRE / 2, y + MIN_STRAP / 2, net)
 
     def draw_spines(self):
         draw = self.draw
@@ -815,7 +863,7 @@ class Core:
             labels.append((role, "m2", self.aux_width + 0.5, pieces[0][0]))
         for net in BUSES:
             if net != "VSS":
-                labels.append((net, "m4", self.bus_span[net][0] + 0.2, self.bus_y[net]))
+                labels.append((net, self.bus_layer[net], self.bus_span[net][0] + 0.2, self.bus_y[net]))
         for column in range(len(STAGES)):
             y = self.tracks[(column, "common")][0]
             labels.append((self.net(column, "common"), "m3", self.spine_xs(column, "common")[0], y))
@@ -829,7 +877,11 @@ class Core:
 
 # Checks
 
-def check_sizes(drawing):
+def check_sizes(drawing, stage_devices):
+    for column in range(len(STAGES)):
+        missing = stage_devices - {device for (drawn, device) in drawing.fingers if drawn == column}
+        if missing:
+            raise LayoutError(f"stage {column + 1} draws no {', '.join(sorted(missing))}")
     for (column, device), (count, width, length) in drawing.fingers.items():
         kind, total, netlist_length, fingers = SIZES[size_row(device)[0]]
         if count != fingers or abs(width - total) > 1e-3 or abs(length - netlist_length) > 1e-6:
@@ -894,11 +946,11 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        devices = check_netlist(arguments.netlist)
+        devices, stage_devices = check_netlist(arguments.netlist)
         report(f"{devices} devices of {arguments.netlist} match the size table")
         core = Core(Kit(arguments.cells, os.environ.get("PYTHON_EXE", sys.executable)))
         core.build()
-        check_sizes(core.draw)
+        check_sizes(core.draw, stage_devices)
         width, height = core.right, core.top - core.band_y["vss_rail"][0]
         report(f"stage {core.width:.2f} um wide; core {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
         distance = latch_up(core)
