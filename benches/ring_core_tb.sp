@@ -56,7 +56,8 @@ xgain_dummy_n1 gain_next_common gain_outn gain_next_common VSS sg13_lv_nmos w=4u
 xgain_dummy_n2 gain_next_common gain_outn gain_next_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 .save v(p4) v(n4) i(Vdd) v(xring.hold_b) v(gain_outp) v(gain_outn)
-.tran 2p 50n 0 2p
+* The wider tails put about 9 pF on tail_bias, so the ring starts 20 to 30 ns after run.
+.tran 2p 80n 0 2p
 
 .control
 option noinit
@@ -67,9 +68,9 @@ meas tran t_first when ring_difference=0.15 rise=1 from=5.2n
 meas tran t_start when v(p4)=v(n4) rise=10 from=5.2n
 meas tran t_stop when v(p4)=v(n4) rise=30 from=5.2n
 meas tran t_release when v(xring.hold_b)=0.5 rise=1 from=5.2n
-meas tran high_v max v(p4) from=40n to=50n
-meas tran low_v min v(p4) from=40n to=50n
-meas tran supply_a avg i(Vdd) from=40n to=50n
+meas tran high_v max v(p4) from=70n to=80n
+meas tran low_v min v(p4) from=70n to=80n
+meas tran supply_a avg i(Vdd) from=70n to=80n
 let ring_ghz = 20 / (t_stop - t_start) / 1e9
 let ring_swing_v = high_v - low_v
 let ring_ua = -1e6 * supply_a

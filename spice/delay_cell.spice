@@ -33,8 +33,9 @@ xsecondary_tail secondary_common tail_bias tail_source VSS sg13_lv_nmos w=16u l=
 
 * sleep cut
 * Asleep the tails see about 1 V, and without the cut the macro drew 19.8 uA at ff_hot.
-* 40 um drops under 10 mV at the stage's 650 uA awake, counted in the tail's headroom.
-xtail_cut tail_source run VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+* 64 um keeps its drop near 9 mV at ss_hot at the stage's 650 uA, counted in the tail's
+* headroom; 40 um dropped 15 mV there.
+xtail_cut tail_source run VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * cross-coupled latch
 * 1 um, so it adds a little negative conductance at the low level and never holds the stage
