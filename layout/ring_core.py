@@ -12,10 +12,10 @@ import gdstk
 
 # Device sizes: kind, total width, length and fingers
 SIZES = {
-    "xres_n": ("rppd", 1.0, 4.2, 1),
-    "xres_p": ("rppd", 1.0, 4.2, 1),
-    "xres_dummy_left": ("rppd", 1.0, 4.2, 1),
-    "xres_dummy_right": ("rppd", 1.0, 4.2, 1),
+    "xres_n": ("rppd", 1.0, 4.25, 1),
+    "xres_p": ("rppd", 1.0, 4.25, 1),
+    "xres_dummy_left": ("rppd", 1.0, 4.25, 1),
+    "xres_dummy_right": ("rppd", 1.0, 4.25, 1),
     "xprimary_p": ("nmos", 32.0, 0.13, 8),
     "xprimary_n": ("nmos", 32.0, 0.13, 8),
     "xtail": ("nmos", 192.0, 1.0, 48),

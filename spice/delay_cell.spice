@@ -3,10 +3,10 @@
 .subckt delay_cell inp inn secp secn outp outn common load_gate tail_bias run VDD VSS
 
 * swing resistors
-* 4.2 squares of rppd, about 1.15 kohm, put the loads-off frequency at ff_cold near 1.75 GHz
+* 4.25 squares of rppd, about 1.15 kohm, put the loads-off frequency at ff_hot near 1.79 GHz
 * with the drawn wiring. Shorter raises the top of the range but takes gain at the crossing.
-xres_n outn VDD VSS rppd w=1u l=4.2u
-xres_p outp VDD VSS rppd w=1u l=4.2u
+xres_n outn VDD VSS rppd w=1u l=4.25u
+xres_p outp VDD VSS rppd w=1u l=4.25u
 
 * primary pair
 * 32 um at 300 uA a side, gm/ID near 12 at ff_hot. The pair's gate is the largest load on the

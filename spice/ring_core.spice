@@ -51,7 +51,7 @@ xdummy_n3b common4 n3 common4 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.7
 * dummy swing resistors
 * One at each end of the drawn row of stage resistors, the size of those, so that the end
 * resistors see the same neighbours as the others. Both ends sit on VDD, so they carry nothing.
-xres_dummy_left VDD VDD VSS rppd w=1u l=4.2u
-xres_dummy_right VDD VDD VSS rppd w=1u l=4.2u
+xres_dummy_left VDD VDD VSS rppd w=1u l=4.25u
+xres_dummy_right VDD VDD VSS rppd w=1u l=4.25u
 
 .ends ring_core
