@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb bias_noise
 LAYOUT := build/layout/ring_core.gds
 
-.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves
+.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves terms
 
 all: sequencer
 
@@ -53,11 +53,16 @@ logic:
 flow:
 	$(PYTHON) benches/flow.py
 
+# supply pushing split into its terms at the five corners, for the design notes
+terms: setup $(LAYOUT)
+	$(SIGNOFF) sim $(CONFIG) pushing_terms --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/terms
+
 # ring model parameters from block runs, and the model against the ring, at tt
 model: setup $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-# ring core layout from its netlists, with the kit's PCells written by KLayout's Python ($PYTHON_EXE)
+# ring core layout from its size table, checked against the netlists, with the kit's PCells
+# written by KLayout's Python ($PYTHON_EXE)
 layout: $(LAYOUT)
 
 $(LAYOUT): layout/ring_core.py layout/pcells.py spice/ring_core.spice spice/delay_cell.spice | setup

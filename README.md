@@ -2,14 +2,17 @@
 
 wimclockring is a power-gated 2 GHz differential ring VCO macro for the clock PLL of an
 accelerator tile on IHP SG13G2. Four dual-delay-path stages run from the tile's shared 1.2 V
-rail, each with an NMOS primary pair, a PMOS secondary pair driven from two stages back, a
-cross-coupled PMOS latch and PMOS loads steered by the control voltage. A cascoded mirror
-copies a 100 uA reference into the tails, a control converter makes the load drive follow
-the rail, and a differential-to-CMOS buffer drives the divider. When enable falls every node
-is parked at a rail. When it rises the analog starts at once, a detector on the tail bias
-releases the ring's start hold once the tails conduct, and a sequencer on the 50 MHz
-reference raises ready after a fixed count of reference edges. The ring core is drawn
-(layout/ring_core.py), and every bench simulates its extraction.
+rail. Each stage has an NMOS primary pair, an NMOS secondary pair driven from two stages
+back, a cross-coupled PMOS latch, PMOS loads steered by the control voltage, and a kit rppd
+resistor from VDD to each output, which bounds the swing so that the delay follows R x C and
+not the rail. A cascoded mirror copies a 100 uA reference into the tails, a control
+converter steers a copy of the tail current into the loads' diode so that the load drive
+follows the rail, and a differential-to-CMOS buffer with a resistor-loaded gain stage drives
+the divider. When enable falls every node is parked at a rail and every tail is cut. When
+it rises the analog starts at once, a detector on the tail bias releases the ring's start
+hold once the tails conduct, and a sequencer on the 50 MHz reference raises ready after a
+fixed count of reference edges. The ring core is drawn (layout/ring_core.py), and every
+bench simulates its extraction.
 
 ```
  vctrl --> control_converter --load_gate-----------+

@@ -2,11 +2,125 @@
 
 These notes keep each design failure met on the way, with its cause and its fix, and the
 runs made outside CI for the design review. Figures name the run that made them. Unless a
-run says otherwise, it is `signoff sim signoff/wimclockring.toml BENCH --corner CORNER --samples 0`
-on the schematic, on 2026-12-25. A figure marked CI run comes from the `.ci/run` on a
-clean clone of commit 4802fdd, with the drawn core and the first converter, unless it names
-another run (the first cut's, or the run of 5d11c69 with the model and the converter scaled
-by 8, which the README's results name).
+run says otherwise, it is `signoff sim signoff/wimclockring.toml BENCH --corner CORNER
+--samples 0`, on the drawn core, on 2026-12-26 for the resistor-bounded stage and on
+2026-12-25 for the full-swing stage before it. The sections after Resistor-bounded stage
+describe the full-swing stage, whose figures (CI run of 4802fdd or 5d11c69) are kept as
+the record of attempts 1 to 3.
+
+## Resistor-bounded stage
+
+The stage hangs each output from VDD through a kit rppd resistor beside its PMOS load, so
+the low level is VDD - (Iss - Iload) x R and no threshold enters the swing. The delay then
+follows R x C, not the rail. The loads on load_gate add conductance as the control rises,
+which lowers the effective resistance and raises the frequency. The secondary pair is NMOS,
+with gates two stages back and a tail of its own, because at the swings that the tail's
+headroom allows (0.2 to 0.5 V) a PMOS pair and the PMOS latch stay below threshold. The
+converter steers a cascoded copy of tail_bias between its PMOS diode and VDD against a
+reference that does not move with the rail, so full control puts the same fraction of the
+tail current into the loads at every corner. Every tail sits on a sleep cut on run.
+
+| block | sizes (current design) | reason |
+|---|---|---|
+| delay_cell | rppd 1 um x 4.2 um on each output, primary 32 um / 0.13 um, tail 192 um / 1 um (600 uA), secondary 8 um with a 16 um / 1 um tail (50 uA), loads 12 um, latch 1 um, sleep cut 40 um | gain times speed at ff_hot, below |
+| control_converter | diode 24 um, steering pair 60 um / 0.3 um with 0.3 kohm between the sources, two cascoded copies of 18 tail units (450 uA), reference from one tail unit through a PMOS mirror into 40 squares of rppd and an NMOS diode, with 0.5 pF of cmim and a start-up | full scale set by the stage gain at ff_hot |
+| bias_mirror | reference of 8 units of 4 um / 1 um at 100 uA, the tails' unit | the tails' density |
+| clock_buffer | resistor-loaded gain stage ahead of the two mirror-loaded pairs, sleep cuts | a 0.15 V swing at 2.6 GHz into 48.6 to 51.5 % duty |
+
+### Window at ss_cold and ff_hot
+
+The figures are from the gm/ID tables of `make tables` and from `signoff sim
+signoff/wimclockring.toml tune` (and ring_core_tb for the gain) at the two corners on the
+schematic of commit 52edbe4, the first full cut of this stage at 450 uA. The swing is the
+peak-to-peak of one ring output, and the gain is ring_core_tb's small-signal primary gain
+at the balanced crossing.
+
+| quantity | ss_cold 0.2 V | ss_cold 1.0 V | ff_hot 0.2 V | ff_hot 1.0 V | needed |
+|---|---|---|---|---|---|
+| swing | 0.45 V | 0.26 V | 0.41 V | 0.15 V | buffer to 0.15 V |
+| tail minimum Vds against its Vdsat | 0.199 / 0.151 V | 0.363 / 0.151 V | 0.568 / 0.202 V | 0.754 / 0.202 V | Vds above Vdsat |
+| primary gain at the crossing | 3.34 | 1.86 | 2.55 | 1.30 | at least 2 |
+| frequency | 1.384 GHz | 2.168 GHz | 1.605 GHz | 2.673 GHz | at most 1.8, at least 2.2 |
+
+The primary pair at 52 um and 225 uA a side runs at about 4.3 uA/um, gm/ID 17 at ss_cold and
+14 at ff_hot by the tables. The tail at the reference's density (3.1 uA/um at L = 1 um) has
+a Vdsat of 0.15 V at ss_cold, and the tune probe shows it saturated at the crossing at both
+ends, with 48 mV to spare at ss_cold at 0.2 V control. The secondary NMOS pair conducts at
+every swing, so the dual-delay path acts at both ends: the four stage delays stay within
+1.8 to 3.0 % of each other at every corner, each stage turning 44.2 to 46.3 degrees after the
+one before. A PMOS pair would need a swing above |Vtp| (0.52 V at ss_cold). The
+latch, at 1 um, sits below threshold at every corner and control, so it never holds the
+stage. The tuning ratio f(1.0)/f(0.2) is 1.57 at ss_cold and 1.67 at ff_hot; the corner
+spread S of f(0.2) from ff_cold to ss_hot is 1.16, less than the rppd spread of 1.25 because
+the slow corners' pair is faster relative to its resistor, so a ratio of 2.2 x 1.16 / 1.8 =
+1.42 closes both tuning rows at their limits and 1.66 at the plan's targets.
+
+The window closes for swing, headroom and the secondary path, but not for gain. The gain at
+the crossing is gm x R_eff, while the frequency follows 1 / (R_eff x C), so their product is
+fixed by gm / C at each corner. The loads tune by adding conductance, and at full control
+they pull R_eff, and with it the gain, down faster than the swing suggests: at 1.0 V the
+gain fell to 1.30 at ff_hot, where gm/ID and R are lowest. A trial with saturated loads
+(0.5 um long, so they add current but little conductance) kept the gain but tuned only
+1.18 to 1, because this ring runs near its linear limit, where the frequency follows
+1 / (R_eff C) and not the swing. So the stage's gain times its speed at ff_hot bounds the
+top of the range, and the row that gives way is tuning_high at the slow corners.
+
+### Gain times speed
+
+The sizing after the first cut aimed at the largest product of gain and frequency at
+ff_hot, measured with 30 fF on each ring node (the wiring of the drawn core) on working
+copies, with ring_core_tb and tune at ff_hot, tt and ss_hot:
+
+| change | gain x f at ff_hot, 1.0 V | gain x f at ff_hot, 0.2 V |
+|---|---|---|
+| 450 uA, 52 um pair (first cut, no wiring) | 3.5 GHz | 4.1 GHz |
+| 600 uA, 64 um pair | 4.0 GHz | 4.1 GHz |
+| 600 uA, 48 um pair | 4.2 GHz | 4.3 GHz |
+| 600 uA, 40 um pair | 4.3 GHz | 4.5 GHz |
+| 600 uA, 32 um pair | 4.4 GHz | 4.5 GHz |
+| 600 uA, 24 um pair | 4.4 GHz | 4.6 GHz |
+
+A wider pair adds more gate load on the stage before than it adds gm, and 32 um sits where
+the product levels off while gm/ID stays near 12 at ff_hot. A stronger secondary pair (16 um
+on 100 uA) raised the product by 2.5 % and was not taken, and wider loads added drain
+capacitance without speed. The converter's full scale then sets where on that product each
+corner sits at 1.0 V control: 450 uA keeps the gain at ff_hot just above 2.
+
+### Attempts on tuning, pushing and the trim
+
+Attempts 1 to 3 were on the full-swing stage (Stage rework for supply pushing, below), so
+the first attempt on this stage is attempt 4. Attempt 4 is the first full cut of the
+resistor stage on the schematic (commit 52edbe4: 450 uA tails, 52 um pair, 4.8 squares of
+rppd, 20 um loads, a cascoded 725 uA converter full scale, the new buffer), with `signoff sim
+signoff/wimclockring.toml tune` and `pushing` at the five corners and `--schematic`.
+Attempt 5 is the present design on the drawn core (commit 620884e), with the same
+commands without `--schematic`.
+
+| row | limit | attempt 3 (full swing, drawn) | attempt 4 (schematic) | attempt 5 (drawn) |
+|---|---|---|---|---|
+| tuning_low, worst | 1.8 GHz | 2.442 GHz, ff_cold | 1.605 GHz, ff_hot (met) | 1.790 GHz, ff_hot (met) |
+| tuning_high, worst | 2.2 GHz | 1.826 GHz, ss_hot | 2.168 GHz, ss_cold | 1.925 GHz, ss_cold |
+| pushing, worst | 10 %/V | 98.5 %/V, ss_cold | 9.76 %/V, ss_hot (met) | see below |
+| pushing, tt | 10 %/V | 89.6 %/V | 4.25 %/V | see below |
+| search_error, worst | 0.1 % | 12.97 %, ff_cold | 0.084 %, tt (met) | 3.51 %, ss_cold |
+| stage_gain, least | 2 | 3.48, ff_hot | 1.30, ff_hot (missed) | 2.22, ff_hot (met) |
+| duty | 45 to 55 % | 49.63 to 51.61 % | 48.60 to 50.50 % | 49.11 to 50.38 % |
+
+Attempt 4 met pushing, search_error and tuning_low on the schematic, but its primary gain at
+the crossing fell to 1.30 at ff_hot at full control (ring_core_tb), under the stage_gain row,
+and the drawn wiring (29 to 32 fF on each ring node in the first drawing) would have slowed
+it by about 21 %. Attempt 5 trades the top of the range for the gain, as Gain times speed
+describes, and holds stage_gain.
+
+The pushing runs of attempt 5 at the five corners passed their 30-minute time-out on a
+machine loaded to about 13 runs on 8 cores; before it they read 3.2 %/V between 1.08 and
+1.20 V at tt and 5.7 %/V between 1.08 and 1.14 V at ff_cold, and the trim stopped at 1.0 V
+control at ss_cold and ss_hot, 3.51 and 2.30 % under 2.0 GHz. The pushing, model and wake
+benches now have 60 minutes each. The CI run of this design gives the pushing figures.
+
+On attempt 4 the loads' Vsg moved 0.77 to 1.44 mV over the rail sweep at the trimmed control,
+and the frequency recovered to within 0.1 % of its new value 4.8 to 6.8 ns after each 20 mV
+step, against the 5 ns aim.
 
 ## First light
 
@@ -197,21 +311,30 @@ the node carries) and so more current for the same speed, beyond the 7 mW power 
 
 ## Drawn ring core
 
-layout/ring_core.py draws the core with gdstk from the two netlists, placing the kit's
-PCells that layout/pcells.py writes one at a time with KLayout's Python, so `make layout`
-rebuilds it whenever a size changes. The four stages stand side by side, each with its
-tail split over rows of two fingers, a dummy row, the interdigitated input pair, a bus
-channel, and the latch, load and park rows under the VDD rail. The start hold and its
-detector sit in a column of their own left of stage 1, because in stage 4 they loaded p4
-and n4 unequally. Each p net is drawn as the mirror of its n net, and the script checks
-that every pair, the stage-4 to stage-1 crossover included, has equal metal and via
-counts. Substrate ties are added where the distance to the nearest tie would pass 20 um.
+layout/ring_core.py draws the core with gdstk from one table of device sizes, in a fixed
+order: the bands of one stage from the VSS tie row up (sleep cut, tail rows, substrate tie,
+interdigitated input pair, secondary pair with the dummy gates beside it, loads and latch,
+park switches, n-well tie and VDD rail), stepped four times, with the start hold's detector
+in a column left of stage 1 and the rppd resistors in one row with a dummy at each end. It
+places the kit's PCells that layout/pcells.py writes one at a time with KLayout's Python, and
+draws every wire where the script says, with no search and no router. The netlists are read
+only to check that every drawn size and stage connection equals the schematic's, and the
+script stops on any difference. The eight phases run as buses over the pair rows, every
+other one on Metal5, with each p bus the mirror of its n bus, so the stage-4 to stage-1
+crossover has equal lengths on both nets; the script checks that each p net and its n net
+carry equal metal and vias.
 
-The core is 31.6 um by 66.6 um (2102 um2 in `signoff run signoff/ring_core.toml`, 5 % over
-the 2000 um2 budget). The kit's KLayout deck finds no error, netgen matches the 62 devices
-of the schematic from 158 drawn fingers, and Magic's extraction adds 318 fF of wiring in
-all. The project's own rule script finds no LU.b or wide-metal violation, with the
-farthest N+ point 13.1 um from a tie.
+With the present sizes the core is 3474 um2 (`signoff run signoff/ring_core.toml`,
+commit 620884e), against a 2000 um2 budget that the 192 um tails and the sleep cuts do
+not fit. The kit's KLayout deck finds no error and netgen matches the schematic, dummy
+resistors included. Magic's extraction puts 24.5 to 27.0 fF of wiring on each ring node and
+35 to 39 fF on each common node (`signoff extract signoff/wimclockring.toml ring_core`,
+summed per net); the first drawing of this stage, with the 64 um pair and one metal for all
+buses, carried 35 to 42 fF a node. The project's rule script finds no LU.b or wide-metal
+violation.
+
+The drawing of the full-swing stage, by a 1,500-line script that placed from the netlist,
+is described below as it stood.
 
 ### Extracted core 15 to 22 % slower than the schematic
 
@@ -271,6 +394,69 @@ operating point. The common node is now a port of delay_cell, tied to the ring_c
 common1 to common4, which keep their names in the schematic and in the extraction.
 
 ## Failures and fixes
+
+### Converter reference stuck at zero from sleep
+
+The converter's reference copy is cascoded by a device whose gate is the reference itself,
+which held the reference's drift to 5 mV over the supply range (32 mV without it, at
+ss_cold). Zero current is then a stable state too. Benches that start from an operating
+point found the working state, but the converter bench, which wakes from sleep, sat at
+0.03 V of reference and 17 uA of converter current at 1.0 V control at every corner
+(control_converter_tb at tt, ss_cold and ff_hot). A weak inverter on the reference, powered
+from run, now turns on a pull-down on the PMOS diode until the reference passes about
+0.4 V; asleep run is low and it cannot conduct. A plain leak of 0.3 um / 20 um on run was
+tried first and charged the 0.5 pF of the reference's cmim far too slowly. With the start-up
+load_gate settles within 12.0 to 23.4 ns of run (control_converter_tb at ss_cold, tt and
+ff_hot, at 1.08 and 1.32 V).
+
+### Tails leaking asleep
+
+With the 144 um tails and no cut the macro drew 19.8 uA asleep at ff_hot (sleep bench on
+the schematic), past the 10 uA limit: asleep the resistors hold every output at VDD, so the
+common nodes sit near VDD - Vtn and each tail sees about 1 V at Vgs = 0. A sleep cut on run
+at each stage's tail source took it to 3.96 uA. The cut carries the stage's 650 uA awake,
+and at 40 um it dropped 10 to 15 mV over the corners (a DC operating point of the device
+alone), so it is now 64 um.
+
+### Buffer without a clock at the top of the range
+
+The first buffer, with its mirror-loaded pairs directly on the ring, gave no clock edge at
+ss_hot at 1.0 V control, where the ring's outputs swung 0.16 V (tune at ss_hot on the
+schematic with the first cut of this stage). The buffer now has a resistor-loaded first
+gain stage on its own tail, with sleep cuts on every tail, and holds 48.6 to 51.5 % duty
+from 0.25 to 0.5 V of input swing at 1.4 to 2.6 GHz at every corner (clock_buffer_tb at the
+five corners); on the drawn core the tune bench reads 49.1 to 50.4 % at both ends.
+
+### Converter copies running high at ff_hot
+
+Without cascodes the converter's full-scale copies ran 8 % above their design current at
+ff_hot, where their drains sit about 0.3 V above the reference's, while at ss_cold at full
+control the steering device sits in triode and passes 86 % of it. The fraction of the tail
+current that reaches the loads at full control then spread with the corner, and the fast
+corners ran out of swing first. Cascoding the copies from the reference holds them to their
+design current.
+
+### Saturated loads do not tune
+
+Loads of 0.5 um length, which add current but little conductance, kept the stage's gain at
+full control but moved the frequency by only 1.18 to 1 over the control range, against 1.5
+for 0.13 um loads (prototype ring at ff_hot and ss_cold). Equation 8 predicts tuning from the
+swing alone, but this ring runs near its linear limit, where the frequency follows 1 /
+(R_eff C). The loads stay 0.13 um long.
+
+### ring_core_tb window too short
+
+With the wider tails tail_bias carries about 9 pF (estimated from the gate areas), the
+start-hold detector lets go 22 to 24 ns after run instead of 7 to 11 ns, and the ring's 30th
+crossing at ss_hot came after the bench's 50 ns stop, so ring_frequency gave no value there.
+The bench now runs 80 ns and reads its levels and current over the last 10 ns.
+
+### Planted wrap fault not reaching the drawn core
+
+The wrap_polarity patch changed only the schematic, while every bench simulates the drawn
+core, so the slip would have reached no simulation; the new layout script, which checks
+each stage's connections against the netlist, also refused to build from it. The patch now
+plants the same slip in the script's stage table, as a slip in the drawing would be.
 
 ### make run silent for 13 minutes
 
