@@ -4,7 +4,8 @@ Design review
 The plan of wimclockring was reviewed before any circuit existed, by working concrete
 cases through it at the worst corner with real loads, and again after the first transistor
 cut (rows 13 to 17, the stage reworked for supply pushing) and after the plan allowed wider
-tails with a wake boost (rows 18 to 20). The table keeps each fault that held, the fix
+tails with a wake boost (rows 18 to 20), and after the resistor-bounded stage replaced the
+full-swing one (rows 25 to 30). The table keeps each fault that held, the fix
 taken into the plan, the test or run that covers it, and where it stands now. Figures name
 the run that made them (see the results table in the README for the runs).
 
@@ -288,4 +289,73 @@ from a review round. Each changes the plan as the table says.
      - flow_drc met (0 violations), setup slack 0.208 ns at slow, hold slack 0.127 ns at fast
        (CI run). flow_density unmet at 7 global density markers and pending, with density
        left to the tile.
-
+   * - 25
+     - A tuning ratio of 1.6 cannot cover the spread of rppd (234 to 286 ohm per square,
+       +170 ppm/K): the low end follows 1 / (R C), so the slow corners need a ratio near 1.8,
+       and a pair near gm/ID 10 then needs more swing than the tail's headroom allows at
+       ss_cold.
+     - tuning_low, tuning_high, pushing
+     - The swing is set by a kit rppd from VDD to each output and the tuning range by the
+       loads' conductance; the window of swing, headroom, gain, secondary path and converter
+       saturation is worked out at ss_cold and ff_hot before sizing (design notes,
+       Resistor-bounded stage).
+     - window analysis in the design notes; tune at every corner, printing the tail's
+       minimum Vds and Vdsat
+     - Built. tuning_low is met at every corner on the drawn core (1.790 GHz at worst, ff_hot) and
+       tuning_high is not (1.925 GHz at ss_cold); the ratio f(1.0)/f(0.2) is 1.27 to 1.34 and S is 
+       1.20 (tune at the five corners on commit 620884e). The window closes for swing, headroom
+       and the secondary path; the stage's gain at full control bounds the top of the range.
+   * - 26
+     - A transconductor whose full scale is (vctrl - Vtn) / R spreads 1.86 to 1 from ss_cold
+       to ff_hot, so the fast corners' loads take most of the tail current at full control
+       and the ring stops.
+     - tuning_high, stage_gain
+     - The converter steers two cascoded tail_bias copies between its diode and VDD with a
+       degenerated NMOS pair against a reference that does not move with the rail, so full
+       control puts the same fraction of the tail current into the loads at every corner.
+     - tune and ring_core_tb at every corner, both control ends; control_converter_tb
+       printing each steering device's saturation margin at the trimmed control
+     - Built. stage_gain is at least 2.22 (ff_hot) at both ends (ring_core_tb at the five corners,
+       commit 620884e). At the trimmed control at 1.08 V the steering devices are saturated by
+       46 to 247 mV, but the cascodes and copies sit up to 98 mV under their Vdsat
+       (control_converter_tb at tt, ff_cold and ff_hot); the slow corners do not reach 2.0 GHz
+       at 1.2 V, so their trim stops at 1.0 V control.
+   * - 27
+     - The converter's share of pushing ignored the ring's sensitivity to load_gate, so a
+       1 mV drift of the loads' Vsg over the rail could use up the share, and the noise share
+       with the old power lines passed 7 mW.
+     - pushing, power
+     - The pushing bench prints the loads' Vsg drift over the sweep (load_vsg_drift_mv), the
+       pushing_terms bench measures the ring's sensitivity to the loads' Vsg and splits the
+       static pushing into the converter, tail and remaining terms; dummies draw nothing.
+     - pushing and pushing_terms at every corner; power row
+     - STATUS27
+   * - 28
+     - Tails wide enough to stay saturated at 1.08 V leak several uA more at ff_hot asleep,
+       with the parked outputs putting about 1 V on their drains.
+     - sleep_current
+     - A sleep cut on run at each stage's tail source, its drop counted in the tail's
+       headroom.
+     - sleep bench at ff_hot
+     - STATUS28
+   * - 29
+     - The CPU time of CI was planned at 150 CPU minutes and measured 213 to 259, so a
+       machine with 2 cores would pass CI's 120-minute limit, and a loaded one the decks'
+       30-minute time-out.
+     - CI
+     - Budget of 180 CPU minutes with the CPU time of each bench recorded from a clean clone;
+       wake decks shortened with the count set again from the new settling.
+     - CI wall and CPU time per bench
+     - Open. Not addressed in this work; the resistor stage lengthens the pushing, model and wake
+       decks, which now have 60-minute time-outs. ci.time stays pending.
+   * - 30
+     - Each 20 mV rail step moved the frequency 0.3 to 0.5 % for over 14 ns through the
+       high-impedance bias nodes, so the pushing figure, which includes the steps, read far
+       above the static pushing.
+     - pushing
+     - The converter's reference is held by 0.5 pF of cmim to VSS and its copies are
+       cascoded; tail_bias carries the tails' gate capacitance; the pushing bench prints the
+       time after which the clock stays within 0.1 % of its new value after each step
+       (step_recovery_ns).
+     - pushing at every corner
+     - STATUS30

@@ -86,6 +86,56 @@ on 100 uA) raised the product by 2.5 % and was not taken, and wider loads added 
 capacitance without speed. The converter's full scale then sets where on that product each
 corner sits at 1.0 V control: 450 uA keeps the gain at ff_hot just above 2.
 
+### Pushing by term
+
+The budget gives the converter, the gate loads, the tail with its headroom, and the
+junctions with the rest 1.5, 1.5, 1.5 and 1 %/V of the 4 %/V design target. The
+pushing_terms bench (`make terms`) measures them at a fixed control of 0.7 V from 1.08 to
+1.32 V at the pins. It runs the macro as built beside a copy of the ring, mirror and buffer
+whose loads' Vsg is held by a source from VDD at its 1.2 V value, so the difference of the
+two slopes is the converter's term. The tail's term is the tail current's drift over the
+rail, read by a copy of the stage-1 tail, times the ring's sensitivity to it, read from a
+run with 2 % more iref. What remains in the held ring is the gate loads and the junctions
+together; the bench does not separate them. A run with 5 mV more Vsg on the held loads gives
+the ring's sensitivity to the loads' Vsg, which turns the pushing bench's load_vsg_drift_mv
+into the converter's share.
+
+The one run of the bench so far is on the first 450 uA cut (commit c4fb2c2, with the
+uncascoded converter of commit 69a431e), on the schematic at the five corners; in that run
+the sensitivity to the loads' Vsg was not read, because of a fault in the deck that was then
+mended. The static slopes, in %/V of the frequency at 1.2 V:
+
+| corner | whole | converter | tail | gate loads, junctions and the rest |
+|---|---|---|---|---|
+| tt | 4.46 | 1.35 | -0.82 | 3.92 |
+| ss_cold | 6.33 | 0.63 | 1.07 | 4.63 |
+| ss_hot | 4.87 | 0.01 | -0.46 | 5.32 |
+| ff_cold | 2.78 | 1.50 | -1.56 | 2.85 |
+| ff_hot | 3.13 | 1.51 | -2.46 | 4.08 |
+
+The converter stays within its 1.5 %/V share. The tail current rises 5.7 to 7.3 % over the
+rail, as the tail's drain follows VDD at an Early voltage of about 3 V, but the ring's
+frequency barely follows it (-0.1 to 0.03 % for each 1 % of tail current), because the delay
+is set by R x C. The largest term is the rest, 2.9 to 5.3 %/V against its 2.5 %/V of gate
+loads and junctions together: every ring node's DC level follows the rail one for one, so
+the reverse bias of the NMOS drain junctions and of the rppd bodies grows with VDD and
+their capacitance falls. The dummies no longer add to it, since their channels sit on a
+common node that follows the rail as well. The bench has not been run on the present sizes,
+and the split of the rest between gate loads and junctions is not measured.
+
+### Converter at the trimmed control
+
+control_converter_tb reads each steering and full-scale device's Vds less its Vdsat at a
+given control. At the control that the pushing bench trimmed for 2.0 GHz (0.722 V at tt,
+0.558 V at ff_cold, 0.505 V at ff_hot, commit 620884e) and with the rail at 1.08 V, the
+steering devices keep 46 to 247 mV of margin, but the cascodes and the full-scale copies
+sit 31 to 98 mV under their Vdsat, except the input-side cascode at tt (17 mV over)
+(`signoff sim signoff/wimclockring.toml control_converter_tb --corner C --at trim=V --at
+vdd=1.08`). At ss_cold and ss_hot the trim stops at 1.0 V control, where the plan allows the
+converter to leave saturation. So the converter is not saturated through its whole stack at
+1.08 V. Its share of the static pushing, measured on the first cut (Pushing by term), stayed
+within 1.5 %/V; it has not been measured on the present sizes.
+
 ### Attempts on tuning, pushing and the trim
 
 Attempts 1 to 3 were on the full-swing stage (Stage rework for supply pushing, below), so
