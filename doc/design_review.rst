@@ -329,7 +329,9 @@ from a review round. Each changes the plan as the table says.
        pushing_terms bench measures the ring's sensitivity to the loads' Vsg and splits the
        static pushing into the converter, tail and remaining terms; dummies draw nothing.
      - pushing and pushing_terms at every corner; power row
-     - STATUS27
+     - Built. The loads' Vsg drifts 1.33 to 1.65 mV over the sweep at the trimmed corners and
+       4.26 mV at ss_hot at full control; the converter's term measured 0.01 to 1.51 %/V on the
+       first cut (pushing_terms); power 4.887 mW at tt (CI run of f083e00).
    * - 28
      - Tails wide enough to stay saturated at 1.08 V leak several uA more at ff_hot asleep,
        with the parked outputs putting about 1 V on their drains.
@@ -358,4 +360,6 @@ from a review round. Each changes the plan as the table says.
        time after which the clock stays within 0.1 % of its new value after each step
        (step_recovery_ns).
      - pushing at every corner
-     - STATUS30
+     - Built. The clock settles within 0.1 % 4.96 to 6.84 ns after each step, against the 5 ns
+       aim; pushing with the steps is 7.31 and 7.41 %/V at tt and ff_cold but 22.3 and 28.1
+       %/V at ss_cold and ss_hot, where the trim stops at full control (CI run of f083e00).

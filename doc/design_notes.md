@@ -150,8 +150,8 @@ commands without `--schematic`.
 |---|---|---|---|---|
 | tuning_low, worst | 1.8 GHz | 2.442 GHz, ff_cold | 1.605 GHz, ff_hot (met) | 1.790 GHz, ff_hot (met) |
 | tuning_high, worst | 2.2 GHz | 1.826 GHz, ss_hot | 2.168 GHz, ss_cold | 1.925 GHz, ss_cold |
-| pushing, worst | 10 %/V | 98.5 %/V, ss_cold | 9.76 %/V, ss_hot (met) | see below |
-| pushing, tt | 10 %/V | 89.6 %/V | 4.25 %/V | see below |
+| pushing, worst | 10 %/V | 98.5 %/V, ss_cold | 9.76 %/V, ss_hot (met) | 28.13 %/V, ss_hot (CI run) |
+| pushing, tt | 10 %/V | 89.6 %/V | 4.25 %/V | 7.31 %/V (CI run) |
 | search_error, worst | 0.1 % | 12.97 %, ff_cold | 0.084 %, tt (met) | 3.51 %, ss_cold |
 | stage_gain, least | 2 | 3.48, ff_hot | 1.30, ff_hot (missed) | 2.22, ff_hot (met) |
 | duty | 45 to 55 % | 49.63 to 51.61 % | 48.60 to 50.50 % | 49.11 to 50.38 % |
@@ -162,11 +162,22 @@ and the drawn wiring (29 to 32 fF on each ring node in the first drawing) would 
 it by about 21 %. Attempt 5 trades the top of the range for the gain, as Gain times speed
 describes, and holds stage_gain.
 
-The pushing runs of attempt 5 at the five corners passed their 30-minute time-out on a
-machine loaded to about 13 runs on 8 cores; before it they read 3.2 %/V between 1.08 and
-1.20 V at tt and 5.7 %/V between 1.08 and 1.14 V at ff_cold, and the trim stopped at 1.0 V
-control at ss_cold and ss_hot, 3.51 and 2.30 % under 2.0 GHz. The pushing, model and wake
-benches now have 60 minutes each. The CI run of this design gives the pushing figures.
+The pushing runs of attempt 5 at the five corners first passed their 30-minute time-out on
+a machine loaded to about 13 runs on 8 cores, so the pushing, model and wake benches now
+have 60 minutes each. In the CI run of f083e00 attempt 5 pushes 7.31 %/V at tt and 7.41 %/V
+at ff_cold with the trim at 2.0 GHz (0.007 and 0.076 % away), but 22.30 %/V at ss_cold and
+28.13 %/V at ss_hot. There the range does not reach 2.0 GHz at 1.2 V, the trim stops at
+1.0 V control (3.51 and 2.30 % under 2.0 GHz), and at full control and 1.08 V the
+converter's input device and copies leave saturation, so the load current follows the rail:
+at ss_hot the loads' Vsg drifts 4.26 mV over the sweep, against 1.3 to 1.7 mV at the trimmed
+corners. So pushing, like search_error, follows tuning_high. The frequency settles to
+within 0.1 % of its new value 4.96 to 6.84 ns after each 20 mV step (step_recovery_ns),
+against the 5 ns aim, and power at tt is 4.887 mW.
+
+Attempt 5 is the second recorded attempt on this stage; a third, which would have to raise
+the stage's gain times speed at ff_hot or give the slow corners a larger share of the
+converter's full scale (for example a full scale set by a Vgs over a resistor, which falls
+at hot and fast corners), has not been made.
 
 On attempt 4 the loads' Vsg moved 0.77 to 1.44 mV over the rail sweep at the trimmed control,
 and the frequency recovered to within 0.1 % of its new value 4.8 to 6.8 ns after each 20 mV
