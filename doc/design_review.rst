@@ -339,7 +339,9 @@ from a review round. Each changes the plan as the table says.
      - A sleep cut on run at each stage's tail source, its drop counted in the tail's
        headroom.
      - sleep bench at ff_hot
-     - STATUS28
+     - Built. 3.46 uA asleep at ff_hot on the drawn core with the 64 um cuts (sleep bench at
+       ff_hot on the circuit of commit 620884e); 19.8 uA
+       without cuts on the schematic with 144 um tails.
    * - 29
      - The CPU time of CI was planned at 150 CPU minutes and measured 213 to 259, so a
        machine with 2 cores would pass CI's 120-minute limit, and a loaded one the decks'
