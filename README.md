@@ -26,65 +26,63 @@ bench simulates its extraction.
 
 ## Results
 
-doc/datasheet.md is the user guide for a PLL integrator, with every row, the curves and the
-wake sequence. The ring core is drawn, and every figure of the main configuration is
-simulated with Magic's capacitance extraction of the core inside the schematics of the other
-blocks (transistors with junction areas, and estimated wires outside the core). Phase noise
-and model agreement come from the Python model, whose parameters come from block runs at the
-same corner. The runs, all on 2026-12-25:
+The ring core is drawn, and every figure of the main configuration is simulated with
+Magic's capacitance extraction of the core inside the schematics of the other blocks
+(transistors with junction areas, and estimated wires outside the core). Phase noise and
+model agreement come from the Python model, whose parameters come from block runs at the
+same corner. doc/datasheet.md still describes the full-swing stage and has not been brought
+to the resistor stage yet. The runs, all on 2026-12-26:
 
-- CI: `.ci/run` on a clean clone of commit 5d11c69, which draws the core and runs
-  `signoff run` on signoff/ring_core.toml (SIGNOFF PASS) and on signoff/wimclockring.toml
-  (SIGNOFF OPEN, with the rows of signoff/pending unmet), over every corner and 16 mismatch
-  samples.
-- curves: the two runs of `make curves` (tuning_curve and pushing at the five corners) on
-  the same design.
-- flow: `signoff sim signoff/wimclockring.toml flow` on the commit that added the density
-  count, because the CI run of 5d11c69 did not count the kit's density rules.
-- attempts: the stage attempts 2 and 3 of the design notes (Stage rework), on the
-  schematic, with `signoff sim` of the tune and pushing benches at all five corners.
+- CI: `.ci/run` on a clean clone of commit f083e00, stopped after pytest, signoff/ring_core.toml,
+  and the tune, pushing and three wake decks of signoff/wimclockring.toml, because at its pace
+  it would not have ended before the session did; the wake decks have since been cut to
+  225 ns, which has not been run through CI.
+- tune: `signoff sim signoff/wimclockring.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0` on commit 620884e, the same circuit as the CI run.
+- ring_core run: `signoff run signoff/ring_core.toml` on commit 620884e (SIGNOFF PASS).
+- model run, mismatch run, sleep run, bias_mirror run: `signoff sim signoff/wimclockring.toml`
+  of the model bench at the five corners, tune at tt with 16 samples, sleep at ff_hot and
+  bias_mirror_tb at the five corners, on the same circuit, run alone after the CI run was
+  stopped.
+- attempt 4: the first cut of the resistor stage on the schematic (design notes,
+  Attempts on tuning, pushing and the trim).
 
 | figure | limit | value | corner | run | from |
 |---|---|---|---|---|---|
-| function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 2.006 GHz | tt | CI | extracted core |
-| function_corners, clk_out swing | at least 90 % | 99.94 % (least) | all five | CI | extracted core |
-| tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.785 GHz, but 2.442 GHz at ff_cold (unmet) | tt, worst ff_cold | CI | extracted core |
-| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.535 GHz, but 1.826 GHz at ss_hot (unmet) | tt, worst ss_hot | CI | extracted core |
-| tuning_high at ss_hot, best attempt | at least 2.2 GHz | 2.266 GHz (attempt 2, not kept: duty_high 55.6 %) | ss_hot | attempts | schematic |
-| duty_low, duty_high | 45 to 55 % | 49.63 to 51.61 % | all five | CI | extracted core |
-| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 48.69 to 52.22 % | tt | CI | extracted core |
-| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.732 to 1.838 GHz (unmet), 2.434 to 2.636 GHz | tt | CI | extracted core |
-| pushing | at most 10 %/V | 89.6 %/V, worst 98.5 %/V at ss_cold (unmet) | all five | CI | extracted core |
-| power at 2.0 GHz | at most 7 mW | 4.359 mW | tt | CI | extracted core |
-| wake_settle | at most 250 ns | 82.8 ns (worst, ss_hot) | all five | CI | extracted core |
-| wake_ready | at most 248 ns | 180.0 ns (worst, ss_cold) | all five | CI | extracted core |
-| ready_margin | at least 2 ns | 79.7 ns (least, ss_hot) | all five | CI | extracted core |
-| sleep_current | at most 10 uA | 6.75 uA | ff_hot | CI | extracted core |
-| phase_noise at 10 MHz | at most -105 dBc/Hz | -107.05 dBc/Hz, worst -106.08 at ff_hot | all five | CI | model estimate |
-| phase_noise, stretch | at most -110 dBc/Hz | -106.08 dBc/Hz (not met) | ff_hot | CI | model estimate |
-| model_agreement, at 0.6 V control | at most 3 % | 1.11 % at tt, 6.37 % at ff_hot (unmet) | all five | CI | model and extracted core |
-| logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 | | CI | RTL and gate netlist |
-| flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) | | CI | routed sequencer |
-| flow_density (own row), kit density rules | 0 | 7 global density markers (unmet) | | flow | routed sequencer |
-| stage_balance (own row), stage delay spread | at most 12 % | 7.86 % (worst, ss_cold) | all five | CI | extracted core |
-| stage_gain (own row), primary gain of one stage | at least 2 | 3.48 (least, ff_hot) | all five | CI | schematic stage |
-| mirror_copy (own row), tail against 7.5 x iref | -10 to 10 % | -6.05 % (worst, ff_hot) | all five | CI | schematic mirror |
-| search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.05 % at tt, 12.97 % at ff_cold (unmet) | all five | CI | extracted core |
-| load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -109.22 dBc/Hz, worst -108.60 at ss_hot (unmet) | all five | CI | .noise estimate, extracted core |
-| tail_bias_noise (own row), at 10 MHz | at most -118 dBc/Hz | -126.93 dBc/Hz, worst -114.83 at ff_cold (unmet) | all five | CI | .noise estimate, extracted core |
-| ring core DRC, LVS | no error, matched | 0 errors, matched | | CI | layout |
-| ring core area | 2000 um2 budget | 2102 um2, 5 % over the budget | | CI | layout |
-| ring_frequency (own row of the drawn core) | 0.7 to 3.0 GHz | 0.862 to 2.261 GHz | all five | CI | extracted core |
-| LU.b and wide-metal spacing (make rules) | no violation | 0 and 0, farthest N+ 13.1 um from a tie | | CI | layout |
+| function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 1.834 GHz | tt | CI | extracted core |
+| function_corners, clk_out swing | at least 90 % | 99.97 % (least, of tt, ss_hot and ss_cold; ff not reached) | all five | CI | extracted core |
+| tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.790 GHz (worst), 1.597 GHz at tt | ff_hot, tt | tune, CI | extracted core |
+| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.090 GHz at tt, 1.925 GHz at ss_cold (unmet) | tt, worst ss_cold | tune, CI | extracted core |
+| tuning_high at ss_cold, attempt 4 | at least 2.2 GHz | 2.168 GHz (not kept: stage gain 1.30 at ff_hot) | ss_cold | attempt 4 | schematic |
+| duty_low, duty_high | 45 to 55 % | 49.11 to 50.38 % | all five | tune, CI | extracted core |
+| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.42 to 53.29 % (14 of the 16 samples, the run unfinished) | tt | mismatch run | extracted core |
+| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.602 GHz (met), 2.000 GHz (unmet; 14 of the 16 samples, the run unfinished) | tt | mismatch run | extracted core |
+| pushing | at most 10 %/V | 7.31 %/V at tt, 28.13 %/V at ss_hot (unmet) | tt, worst ss_hot | CI | extracted core |
+| power at 2.0 GHz | at most 7 mW | 4.887 mW | tt | CI | extracted core |
+| wake_settle | at most 250 ns | 74.1 ns (worst of tt, ss_hot, ss_cold, early phase; ff and the late phase not reached) | all five | CI | extracted core |
+| wake_ready | at most 248 ns | not reached (late phase) | all five | CI | extracted core |
+| ready_margin | at least 2 ns | 88.4 ns (least of tt, ss_hot, ss_cold) | all five | CI | extracted core |
+| sleep_current | at most 10 uA | 3.46 uA | ff_hot | sleep run | extracted core |
+| phase_noise at 10 MHz | at most -105 dBc/Hz | -106.78 dBc/Hz at tt, worst -106.13 at ff_hot | all five | model run | model estimate |
+| model_agreement, at 0.6 V control | at most 3 % | 18.53 % at tt, 30.16 % at ss_cold (unmet) | all five | model run | model and extracted core |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 (sequencer unchanged; CI run of 5d11c69) |  | CI | RTL and gate netlist |
+| flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69) |  | CI | routed sequencer |
+| flow_density (own row) | 0 | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69)DENS |  | CI | routed sequencer |
+| stage_balance (own row), stage delay spread | at most 12 % | 2.70 % (worst, ss_cold) | all five | tune, CI | extracted core |
+| stage_gain (own row), primary gain of one stage | at least 2 | 2.22 (least, ff_hot) | all five | CI | schematic stage |
+| mirror_copy (own row), tail against 6 x iref | -10 to 10 % | 2.91 % (worst, ff_hot) | all five | bias_mirror run | schematic mirror |
+| search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.007 % at tt, 3.51 % at ss_cold (unmet) | all five | CI | extracted core |
+| load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -111.19 dBc/Hz at tt, worst -110.80 at ff_cold (unmet) | all five | model run | .noise estimate, extracted core |
+| tail_bias_noise (own row), at 10 MHz | at most -118 dBc/Hz | -136.78 dBc/Hz at tt, worst -132.93 at ss_cold | all five | model run | .noise estimate, extracted core |
+| step recovery after a 20 mV step (printed) | 5 ns aim | 4.96 to 6.84 ns | all five | CI | extracted core |
+| ring core DRC, LVS | no error, matched | 0 errors, matched |  | ring_core run | layout |
+| ring core area | 2000 um2 budget | 3474 um2, 74 % over the budget |  | ring_core run | layout |
+| ring_frequency (own row of the drawn core) | 0.7 to 3.0 GHz | 1.611 to 2.090 GHz | all five | ring_core run | extracted core |
+| LU.b and wide-metal spacing (make rules) | no violation | 0 and 0 |  | ring_core run | layout |
 
-The planted faults are caught: weak_tail by mirror_copy at every corner (-41.6 to -51.1 %),
-early_ready by logic_bench (4120 failures), wrap_polarity by stage_balance at every corner
-(12.3 to 15.2 %), and missing_tie by the kit's LU.b in drc. The main curves are in doc/: the
-tt wake of the CI run (wake_tt.png), frequency against vctrl and against VDD from the curves
-runs (tuning_curves.png, pushing_curve.png), the model against the transistors and the phase-
-noise estimate from the CI run's model parameters (model_frequency.png, phase_noise.png), the
-ring delay table of `make tables` (ring_frequency.png) and the drawn core
-(ring_core_layout.png).
+The planted faults: weak_tail moves mirror_copy to -14.0 % at tt and -22.3 % at ff_hot (bias_mirror_tb on a patched copy); wrap_polarity moves stage_balance from 2.40 to 10.62 % at tt (tune on a patched copy), and from 2.11 to 2.70 % to 10.17 to 11.42 % at the other corners, under the 12 % row, so it is not caught and stands in signoff/pending; missing_tie is caught by the kit's LU.b in the ring_core run; early_ready (logic) is unchanged and was not run. The main curves in doc/ (tuning_curves.png, pushing_curve.png,
+model_frequency.png, phase_noise.png, wake_tt.png, ring_frequency.png) are from the
+full-swing stage and have not been redrawn; ring_core_layout.png shows the present drawing.
 
 ## Sign-off
 

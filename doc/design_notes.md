@@ -519,6 +519,13 @@ core, so the slip would have reached no simulation; the new layout script, which
 each stage's connections against the netlist, also refused to build from it. The patch now
 plants the same slip in the script's stage table, as a slip in the drawing would be.
 
+On the resistor stage the planted slip is not caught: it spreads the four stage delays to
+10.17 to 11.42 % over the five corners against the 12 % of stage_balance, from 2.11 to
+2.70 % in the design (tune at the five corners on a patched copy). The 50 uA NMOS secondary
+pair weighs less in the stage delay than the full-swing stage's PMOS pair did, so a
+secondary path fighting its primary moves the delays less. The fault stands in
+signoff/pending until a row that catches it at every corner is found.
+
 ### make run silent for 13 minutes
 
 `make run` ran the wake bench with both reference phases, two decks that printed nothing
