@@ -55,8 +55,8 @@ to the resistor stage yet. The runs, all on 2026-12-26:
 | tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.090 GHz at tt, 1.925 GHz at ss_cold (unmet) | tt, worst ss_cold | tune, CI | extracted core |
 | tuning_high at ss_cold, attempt 4 | at least 2.2 GHz | 2.168 GHz (not kept: stage gain 1.30 at ff_hot) | ss_cold | attempt 4 | schematic |
 | duty_low, duty_high | 45 to 55 % | 49.11 to 50.38 % | all five | tune, CI | extracted core |
-| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.42 to 53.29 % (14 of the 16 samples, the run unfinished) | tt | mismatch run | extracted core |
-| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.602 GHz (met), 2.000 GHz (unmet; 14 of the 16 samples, the run unfinished) | tt | mismatch run | extracted core |
+| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.56 to 53.48 % | tt | mismatch run | extracted core |
+| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.601 GHz (met), 1.996 GHz (unmet) | tt | mismatch run | extracted core |
 | pushing | at most 10 %/V | 7.31 %/V at tt, 28.13 %/V at ss_hot (unmet) | tt, worst ss_hot | CI | extracted core |
 | power at 2.0 GHz | at most 7 mW | 4.887 mW | tt | CI | extracted core |
 | wake_settle | at most 250 ns | 74.1 ns (worst of tt, ss_hot, ss_cold, early phase; ff and the late phase not reached) | all five | CI | extracted core |
