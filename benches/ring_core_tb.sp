@@ -56,7 +56,8 @@ xgain_dummy_n1 gain_next_common gain_outn gain_next_common VSS sg13_lv_nmos w=4u
 xgain_dummy_n2 gain_next_common gain_outn gain_next_common VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 .save v(p4) v(n4) i(Vdd) v(xring.hold_b) v(gain_outp) v(gain_outn)
-* The wider tails put about 9 pF on tail_bias, so the ring starts 20 to 30 ns after run.
+* The wider tails put about 9 pF on tail_bias (estimated from the gate areas), so the ring
+* starts 20 to 30 ns after run.
 .tran 2p 80n 0 2p
 
 .control

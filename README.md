@@ -69,7 +69,7 @@ to the resistor stage yet. The runs, all on 2026-12-26:
 | flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69) |  | CI | routed sequencer |
 | flow_density (own row) | 0 | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69)DENS |  | CI | routed sequencer |
 | stage_balance (own row), stage delay spread | at most 12 % | 2.70 % (worst, ss_cold) | all five | tune, CI | extracted core |
-| stage_gain (own row), primary gain of one stage | at least 2 | 2.22 (least, ff_hot) | all five | CI | schematic stage |
+| stage_gain (own row), primary gain of one stage | at least 2 | 2.22 (least, ff_hot) | all five | ring_core run | schematic stage |
 | mirror_copy (own row), tail against 6 x iref | -10 to 10 % | 2.91 % (worst, ff_hot) | all five | bias_mirror run | schematic mirror |
 | search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.007 % at tt, 3.51 % at ss_cold (unmet) | all five | CI | extracted core |
 | load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -111.19 dBc/Hz at tt, worst -110.80 at ff_cold (unmet) | all five | model run | .noise estimate, extracted core |
