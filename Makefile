@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb bias_noise
 LAYOUT := build/layout/ring_core.gds
 
-.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves terms
+.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves terms window
 
 all: sequencer
 
@@ -56,6 +56,11 @@ flow:
 # supply pushing split into its terms at the five corners, for the design notes
 terms: setup $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) pushing_terms --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/terms
+
+# the ring's frequency and stage gain against the loads' Vsg at the corners that bound the
+# top of the range, for the design notes (about 26 minutes a corner on one core)
+window: setup $(LAYOUT)
+	$(SIGNOFF) sim $(CONFIG) gain_speed --corner ss_cold,ss_hot,ff_hot --samples 0 -j 3 --out build/window
 
 # ring model parameters from block runs, and the model against the ring, at tt
 model: setup $(LAYOUT)

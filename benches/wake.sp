@@ -7,7 +7,7 @@ wake: wimclockring from sleep to ready
 * Ready comes at most 181 ns after enable and enable at most 38 ns into the run, so both
 * phases end at 225 ns, which the final 20 ns window of the settling also needs.
 .param stop_time = 225n
-.param enable_time = {20n + enable_delay_ns * 1n}
+.param enable_time = {enable_delay_ns * 1n + 20n}
 
 * rail, reference and loop filter preset to mid control
 Vss VSS 0 0

@@ -304,7 +304,10 @@ from a review round. Each changes the plan as the table says.
      - Built. tuning_low is met at every corner on the drawn core (1.790 GHz at worst, ff_hot) and
        tuning_high is not (1.925 GHz at ss_cold); the ratio f(1.0)/f(0.2) is 1.27 to 1.34 and S is 
        1.20 (tune at the five corners on commit 620884e). The window closes for swing, headroom
-       and the secondary path; the stage's gain at full control bounds the top of the range.
+       and the secondary path. The gain_speed bench (ladder of load Vsg at ss_cold, ss_hot and
+       ff_hot on commit 51e1d31) shows the drawn ring reaching 2.2 GHz with its stage gain at
+       2 or more at all three, so the top of the range at the slow corners is lost in the
+       converter, not the ring (design notes, Window at full control).
    * - 26
      - A transconductor whose full scale is (vctrl - Vtn) / R spreads 1.86 to 1 from ss_cold
        to ff_hot, so the fast corners' loads take most of the tail current at full control
@@ -319,7 +322,11 @@ from a review round. Each changes the plan as the table says.
        commit 620884e). At the trimmed control at 1.08 V the steering devices are saturated by
        46 to 247 mV, but the cascodes and copies sit up to 98 mV under their Vdsat
        (control_converter_tb at tt, ff_cold and ff_hot); the slow corners do not reach 2.0 GHz
-       at 1.2 V, so their trim stops at 1.0 V control.
+       at 1.2 V, so their trim stops at 1.0 V control. At 1.0 V control and 1.08 V the slow
+       corners' loads get 48 to 97 mV less Vsg than 2.2 GHz needs, since the input device is
+       held by vctrl's own Vgs; attempts 6 (full scale from a Vgs over rppd) and 7 (lower
+       steering reference, half the degeneration) did not raise it (control_converter_tb at
+       four corners on scratch copies), and the design keeps attempt 5's converter.
    * - 27
      - The converter's share of pushing ignored the ring's sensitivity to load_gate, so a
        1 mV drift of the loads' Vsg over the rail could use up the share, and the noise share

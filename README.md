@@ -67,7 +67,7 @@ to the resistor stage yet. The runs, all on 2026-12-26:
 | model_agreement, at 0.6 V control | at most 3 % | 18.53 % at tt, 30.16 % at ss_cold (unmet) | all five | model run | model and extracted core |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 (sequencer unchanged; CI run of 5d11c69) |  | CI | RTL and gate netlist |
 | flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69) |  | CI | routed sequencer |
-| flow_density (own row) | 0 | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69)DENS |  | CI | routed sequencer |
+| flow_density (own row) | 0 | 7 global density markers after the platform's metal fill (unmet; signoff sim of the flow bench, design notes) |  | flow run | routed sequencer |
 | stage_balance (own row), stage delay spread | at most 12 % | 2.70 % (worst, ss_cold) | all five | tune, CI | extracted core |
 | stage_gain (own row), primary gain of one stage | at least 2 | 2.22 (least, ff_hot) | all five | ring_core run | schematic stage |
 | mirror_copy (own row), tail against 6 x iref | -10 to 10 % | 2.91 % (worst, ff_hot) | all five | bias_mirror run | schematic mirror |

@@ -174,10 +174,81 @@ corners. So pushing, like search_error, follows tuning_high. The frequency settl
 within 0.1 % of its new value 4.96 to 6.84 ns after each 20 mV step (step_recovery_ns),
 against the 5 ns aim, and power at tt is 4.887 mW.
 
-Attempt 5 is the second recorded attempt on this stage; a third, which would have to raise
-the stage's gain times speed at ff_hot or give the slow corners a larger share of the
-converter's full scale (for example a full scale set by a Vgs over a resistor, which falls
-at hot and fast corners), has not been made.
+Attempt 5 is the second recorded attempt on this stage. Attempts 6 and 7, below, are the
+third and fourth.
+
+### Window at full control
+
+Before attempt 6 the question was which block bounds the top of the range at the slow
+corners: the ring (its gain times speed) or the converter (the load drive that it gives at
+1.0 V control). The gain_speed bench (no row; `signoff sim signoff/wimclockring.toml
+gain_speed --corner C`, one run at each of ss_cold, ss_hot and ff_hot on the drawn core of
+commit 51e1d31; `make window` runs the three) holds load_gate from an ideal source at a ladder of Vsg values (0, then 0.45
+to 0.85 V in 0.1 V steps) and reads, at each, the drawn ring's frequency (with its mirror,
+buffer and divider load) and ring_core_tb's broken-loop primary gain. The Vsg for 2.2 GHz and
+the Vsg at which the gain falls to 2 are read linearly between the ladder's steps. At the top
+of the ladder the ring stopped at ss_hot (0.85 V) and ff_hot (0.75 and 0.85 V); in those first
+runs the deck then wrote no frequency and the post script refused the run, so their figures
+were read from the written ladder. The deck now writes 0 for a stopped ring and the post
+script reads it so (tests/test_gain_speed_post.py); run again at ff_hot, the mended deck
+printed the same ladder and 2.497 GHz at gain 2, at a Vsg of 0.561 V.
+
+| corner | gain, loads off | f, loads off | Vsg for 2.2 GHz | Vsg at gain 2 | f at gain 2 | Vsg at 1.0 V control, attempt 5 |
+|---|---|---|---|---|---|---|
+| ss_cold | 3.54 | 1.421 GHz | 0.742 V | 0.791 V | 2.71 GHz | 0.694 V |
+| ss_hot | 3.07 | 1.440 GHz | 0.699 V | 0.720 V | 2.34 GHz | 0.638 V |
+| ff_hot | 2.78 | 1.771 GHz | 0.505 V | 0.561 V | 2.50 GHz | 0.528 V |
+
+The last column is VDD less load_gate at 1.0 V control from control_converter_tb at each
+corner on the same commit. The ring itself can reach 2.2 GHz with its gain at 2 or more at all
+three corners, so at the slow corners the top of the range is lost in the converter: at
+ss_hot the loads need 61 to 82 mV more Vsg than they get, and at ss_cold 48 to 97 mV, while
+ff_hot must stay inside a 56 mV window that attempt 5 meets at 0.528 V. gain times frequency
+is 4.4 to 5.5 GHz over the ladder at the three corners. The windows are narrow: 21 mV of Vsg
+at ss_hot, and they leave no room for the mismatch row's 3 sigma.
+
+Two causes keep the slow corners short, both read from control_converter_tb. The steering
+is incomplete at 1.0 V, and at 1.08 V the input device, whose gate is at vctrl, holds its
+source near vctrl less its Vgs, so load_gate cannot fall much below about 0.38 V there: the
+plan's "no stack fits at full control and 1.08 V" caps the Vsg at the slow corners near
+0.64 to 0.69 V. And at a fixed current the diode's overdrive falls at cold, where the
+mobility is higher, so a full scale that is the same at every corner gives ss_cold less Vsg
+over threshold than ff_hot, while ss_cold needs more.
+
+### Attempts 6 and 7
+
+Attempt 6 set the converter's full scale from a Vgs over rppd instead of a fixed share of
+the tail current, expected to be about 1.5 times larger at ss_cold than at ff_hot: a tail
+unit from the reference's PMOS mirror set the Vgs of a 2 um / 1 um NMOS, a follower held it
+across 40 squares of rppd, and a PMOS mirror (4 um long) copied the resistor's current into
+a diode that gated the two full-scale copies (12 units each), with a cut on run in the
+resistor's path. On a scratch copy of commit 51e1d31, control_converter_tb gave the loads
+94.8 uA at ss_cold and 84.0 uA at ss_hot at 1.0 V control (140.4 and 134.1 uA in attempt 5)
+and 173.2 uA at ff_hot (184.1), with load_gate 39 and 52 mV higher at the slow corners: the
+tilt came out the wrong way. At 1.08 V the follower's drain sits one PMOS Vsg under VDD and
+its source one NMOS Vgs over VSS, about 1.3 V of stack, so at the slow corners the branch
+runs out of headroom and its current falls. On the same copy, tune gave f(1.0) of 1.706 GHz
+at ss_cold and 1.719 GHz at ss_hot (1.925 and 1.933 in attempt 5), 2.236 GHz at ff_hot and
+2.252 GHz at ff_cold, with f(0.2) unchanged, and ring_core_tb a stage gain of at least 2.254
+at ff_hot and 2.582 at ff_cold (`signoff sim` of tune at ss_cold, ss_hot, ff_cold and ff_hot
+and of ring_core_tb at ff_hot and ff_cold). The design keeps attempt 5's converter.
+
+Attempt 7 moved the steering pair's reference input to a tap halfway down the reference
+resistor (65 mV lower at tt) and halved the degeneration (rppd 2 um by 1 um), so that the
+steering would complete before 1.0 V. On a scratch copy of commit 51e1d31,
+control_converter_tb raised the loads' current at 0.6 V control (129.4 against 102.8 uA at
+tt) but moved load_gate at 1.0 V control by 0.3 to 2.4 mV at tt, ss_cold, ss_hot and ff_hot
+(the loads' current at 1.0 V by 0.2 to 2.0 %), because at full control the slow corners are held
+by the input device's headroom, not by the steering. No tune run was made of it, since the
+Vsg that sets f(1.0) did not move. The design keeps attempt 5's converter.
+
+So after three recorded attempts on this stage after attempt 4 (5, 6 and 7), tuning_high
+stays unmet at the slow corners with its best drawn figure from attempt 5 (1.925 GHz at
+ss_cold), and pushing and search_error, which follow it, stay unmet too. What the analysis
+asks for next is a converter whose output device is not held by vctrl's own Vgs at 1.08 V
+(a folded output through an NMOS mirror, whose drain can reach about 0.15 V), with a full
+scale that grows at cold and at the slow process by the factors above; or a ring with more
+gain times speed, which widens every window. Neither was made here.
 
 On attempt 4 the loads' Vsg moved 0.77 to 1.44 mV over the rail sweep at the trimmed control,
 and the frequency recovered to within 0.1 % of its new value 4.8 to 6.8 ns after each 20 mV
@@ -218,6 +289,22 @@ ngspice's `rusage all` took 71 873 time points (67 918 accepted, 3 955 rejected)
 255 658 iterations. The same deck takes about 6.5 minutes on one thread under signoff.
 The budget assumed 66 000 time points and 6 minutes, so the ten wake decks cost about
 65 CPU minutes, 9 % over their share of the 150 CPU-minute budget.
+
+### Wake at 225 ns on the resistor stage
+
+With the wake deck mended (Wake deck cut short without a run), the deck at ff_hot with
+enable 18 ns after a clk_ref edge settled in 33.9 ns, raised ready at 162.2 ns (128.3 ns after
+settling) and ran at 2.1303 GHz with a 100.04 % swing, and it took 23.1 minutes on one
+thread for 46 593 time points (`signoff sim signoff/wimclockring.toml wake --corner ff_hot
+--at enable_delay_ns=18` on the working tree of 51e1d31 with the mended deck). A scratch
+copy with a 10 ps maximum step instead of 5 ps took 26.3 minutes, not less, since the
+local error, not the maximum step, sets the step once the ring runs, and moved clock_ghz
+by 0.3 % (2.1238 GHz); the deck keeps 5 ps. The mended deck at ss_hot with enable 0.5 ns
+after an edge (the late phase) settled in 74.1 ns and raised ready at 180.0 ns, and at
+ff_cold with enable at 18 ns it settled in 25.4 ns with ready at 162.2 ns (one run each,
+alongside others).
+Each wake deck of the resistor stage costs about three and a half times the 6.5 minutes of the
+full-swing stage for a third fewer time points, about 30 ms a point against 5.4.
 
 ### CI time with the drawn core
 
@@ -455,6 +542,17 @@ operating point. The common node is now a port of delay_cell, tied to the ring_c
 common1 to common4, which keep their names in the schematic and in the extraction.
 
 ## Failures and fixes
+
+### Wake deck cut short without a run
+
+The wake deck's stop time was made a fixed 225 ns (commit 8ab97e0) and committed without a
+run. The old stop time was the only place where the deck's text began a brace with
+enable_delay_ns; the enable time that remained, `{20n + enable_delay_ns * 1n}`, uses the
+parameter too, but signoff does not see it there and refused the deck ("the deck of bench
+wake never uses {enable_delay_ns}"), so every wake row failed in the CI run of 51e1d31
+(exit 2 after 4820 s). The enable time now reads `{enable_delay_ns * 1n + 20n}`, the same
+value, and the deck was run again at each corner before it was committed (Wake at 225 ns,
+below).
 
 ### Converter reference stuck at zero from sleep
 
