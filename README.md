@@ -33,40 +33,50 @@ model agreement come from the Python model, whose parameters come from block run
 same corner. doc/datasheet.md still describes the full-swing stage and has not been brought
 to the resistor stage yet. The runs, all on 2026-12-26:
 
-- CI: `.ci/run` on a clean clone of commit f083e00, stopped after pytest, signoff/ring_core.toml,
-  and the tune, pushing and three wake decks of signoff/wimclockring.toml, because at its pace
-  it would not have ended before the session did; the wake decks have since been cut to
-  225 ns, which has not been run through CI.
+- CI: `.ci/run` on a clean clone of commit a0b2380 (CI=true, empty HOME, 8 cores), started
+  at 08:12: pytest 252 passed, signoff/ring_core.toml SIGNOFF PASS with stage_gain among its
+  rows, and of the main configuration the tune runs at the five corners and 16 samples, the
+  ten wake decks and the pushing bench at tt and ff_cold printed the figures below; at
+  ss_hot, ss_cold and ff_hot the pushing bench stopped during its level runs, 60 minutes or
+  more after it started beside seven other runs, which is its time-out. At 10:25 the model
+  bench was still running and the faults had not started, so this run's verdict is not
+  known here.
+- CI f083e00: an earlier `.ci/run` on a clean clone of commit f083e00, the same circuit,
+  stopped after pytest, signoff/ring_core.toml, and the tune, pushing and three wake decks.
 - tune: `signoff sim signoff/wimclockring.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-  --samples 0` on commit 620884e, the same circuit as the CI run.
+  --samples 0` on commit 620884e, the same circuit as the CI runs.
 - ring_core run: `signoff run signoff/ring_core.toml` on commit 620884e (SIGNOFF PASS).
 - model run, mismatch run, sleep run, bias_mirror run: `signoff sim signoff/wimclockring.toml`
   of the model bench at the five corners, tune at tt with 16 samples, sleep at ff_hot and
-  bias_mirror_tb at the five corners, on the same circuit, run alone after the CI run was
-  stopped.
+  bias_mirror_tb at the five corners, on the same circuit.
+- wake runs: the mended wake deck at ff_hot and ff_cold (enable 18 ns after an edge) and at
+  ss_hot (0.5 ns), on commit 51e1d31 with the mended deck.
+- window runs: the gain_speed bench at ss_cold, ss_hot and ff_hot on commit 51e1d31 (`make
+  window`; design notes, Window at full control).
 - attempt 4: the first cut of the resistor stage on the schematic (design notes,
-  Attempts on tuning, pushing and the trim).
+  Attempts on tuning, pushing and the trim); attempts 6 and 7 on the converter, not kept
+  (design notes, Attempts 6 and 7).
 
 | figure | limit | value | corner | run | from |
 |---|---|---|---|---|---|
 | function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 1.834 GHz | tt | CI | extracted core |
-| function_corners, clk_out swing | at least 90 % | 99.97 % (least, of tt, ss_hot and ss_cold; ff not reached) | all five | CI | extracted core |
+| function_corners, clk_out swing | at least 90 % | 99.97 % (least) | all five | CI | extracted core |
 | tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.790 GHz (worst), 1.597 GHz at tt | ff_hot, tt | tune, CI | extracted core |
-| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.090 GHz at tt, 1.925 GHz at ss_cold (unmet) | tt, worst ss_cold | tune, CI | extracted core |
+| tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.090 GHz at tt, 1.925 GHz at ss_cold (unmet after attempt 7) | tt, worst ss_cold | tune, CI | extracted core |
 | tuning_high at ss_cold, attempt 4 | at least 2.2 GHz | 2.168 GHz (not kept: stage gain 1.30 at ff_hot) | ss_cold | attempt 4 | schematic |
 | duty_low, duty_high | 45 to 55 % | 49.11 to 50.38 % | all five | tune, CI | extracted core |
 | duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.56 to 53.48 % | tt | mismatch run | extracted core |
 | f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.601 GHz (met), 1.996 GHz (unmet) | tt | mismatch run | extracted core |
-| pushing | at most 10 %/V | 7.31 %/V at tt, 28.13 %/V at ss_hot (unmet) | tt, worst ss_hot | CI | extracted core |
+| pushing | at most 10 %/V | 7.31 %/V at tt, 7.41 %/V at ff_cold; at ss_hot, ss_cold and ff_hot the bench passed its 60-minute time-out in this run beside seven others (28.13 %/V at ss_hot in CI f083e00) (unmet) | tt, worst ss_hot | CI, CI f083e00 | extracted core |
 | power at 2.0 GHz | at most 7 mW | 4.887 mW | tt | CI | extracted core |
-| wake_settle | at most 250 ns | 74.1 ns (worst of tt, ss_hot, ss_cold, early phase; ff and the late phase not reached) | all five | CI | extracted core |
-| wake_ready | at most 248 ns | not reached (late phase) | all five | CI | extracted core |
-| ready_margin | at least 2 ns | 88.4 ns (least of tt, ss_hot, ss_cold) | all five | CI | extracted core |
+| wake_settle | at most 250 ns | 73.5 ns (worst, ss_hot, early phase), 24.7 ns at tt | all five | CI | extracted core |
+| wake_ready | at most 248 ns | 180.0 ns (latest, ss_cold, late phase) | all five | CI | extracted core |
+| ready_margin | at least 2 ns | 89.0 ns (least, ss_hot) | all five | CI | extracted core |
 | sleep_current | at most 10 uA | 3.46 uA | ff_hot | sleep run | extracted core |
 | phase_noise at 10 MHz | at most -105 dBc/Hz | -106.78 dBc/Hz at tt, worst -106.13 at ff_hot | all five | model run | model estimate |
 | model_agreement, at 0.6 V control | at most 3 % | 18.53 % at tt, 30.16 % at ss_cold (unmet) | all five | model run | model and extracted core |
-| logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 (sequencer unchanged; CI run of 5d11c69) |  | CI | RTL and gate netlist |
-| flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69) |  | CI | routed sequencer |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 (sequencer unchanged; CI run of 5d11c69) |  | CI 5d11c69 | RTL and gate netlist |
+| flow_drc, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.208 ns (slow), 0.127 ns (fast) (CI run of 5d11c69) |  | CI 5d11c69 | routed sequencer |
 | flow_density (own row) | 0 | 7 global density markers after the platform's metal fill (unmet; signoff sim of the flow bench, design notes) |  | flow run | routed sequencer |
 | stage_balance (own row), stage delay spread | at most 12 % | 2.70 % (worst, ss_cold) | all five | tune, CI | extracted core |
 | stage_gain (own row), primary gain of one stage | at least 2 | 2.22 (least, ff_hot) | all five | ring_core run | schematic stage |
@@ -74,7 +84,7 @@ to the resistor stage yet. The runs, all on 2026-12-26:
 | search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.007 % at tt, 3.51 % at ss_cold (unmet) | all five | CI | extracted core |
 | load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -111.19 dBc/Hz at tt, worst -110.80 at ff_cold (unmet) | all five | model run | .noise estimate, extracted core |
 | tail_bias_noise (own row), at 10 MHz | at most -118 dBc/Hz | -136.78 dBc/Hz at tt, worst -132.93 at ss_cold | all five | model run | .noise estimate, extracted core |
-| step recovery after a 20 mV step (printed) | 5 ns aim | 4.96 to 6.84 ns | all five | CI | extracted core |
+| step recovery after a 20 mV step (printed) | 5 ns aim | 4.96 to 6.84 ns | all five | CI f083e00 | extracted core |
 | ring core DRC, LVS | no error, matched | 0 errors, matched |  | ring_core run | layout |
 | ring core area | 2000 um2 budget | 3474 um2, 74 % over the budget |  | ring_core run | layout |
 | ring_frequency (own row of the drawn core) | 0.7 to 3.0 GHz | 1.611 to 2.090 GHz | all five | ring_core run | extracted core |

@@ -306,6 +306,24 @@ alongside others).
 Each wake deck of the resistor stage costs about three and a half times the 6.5 minutes of the
 full-swing stage for a third fewer time points, about 30 ms a point against 5.4.
 
+### CI time on the resistor stage
+
+A clean clone of commit a0b2380 under `.ci/run` (CI=true, empty HOME) on this machine's 8
+cores, started at 08:12, spent about 10 minutes on set-up, the layout, pytest and
+signoff/ring_core.toml (whose spec check, ring_core_tb at the five corners, took 564 s), and
+began the main configuration at about 08:22, running eight ngspice runs at a time. Read from
+the times of the run folders: the tune runs at the five corners ended 14 to 17 minutes in,
+the pushing bench 52 minutes at tt and 50 at ff_cold, while at ss_hot, ss_cold and ff_hot it
+stopped during its level runs at its 60-minute time-out, the wake decks 26 to 39 minutes
+each, and the
+mismatch samples of tune, which started only as the wake decks ended, about 12 to 17 minutes
+each. At 10:25, two hours and 13 minutes after the start, the model bench was still running
+at its five corners and the planted faults (about 16 minutes for wrap_polarity's five tune
+runs) had not started, so the run's verdict and total time are not recorded here.
+The run as a whole is therefore far over the 180 CPU-minute budget, and at this pace it is
+over two hours on 8 cores, past CI's 120-minute limit unless CI's machine has more cores;
+ci.time stands in signoff/pending.
+
 ### CI time with the drawn core
 
 The first CI run with the drawn core (commit 799de47) took 51 minutes on 8 cores and 357
