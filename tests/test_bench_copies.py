@@ -74,3 +74,11 @@ def test_missing_device_fails(tmp_path):
     deck.write_text("title\nxother a b c d sg13_lv_nmos w=1u l=1u ng=1\n")
     with pytest.raises(AssertionError):
         device_size(deck, "xprobe")
+
+
+@pytest.mark.parametrize("name", ["xgain_dummy_p1", "xgain_dummy_p2", "xgain_dummy_n1", "xgain_dummy_n2"])
+def test_gain_speed_stage_matches_ring_core_tb(name):
+    # gain_speed repeats ring_core_tb's broken-loop stage, so its dummy loads must stay equal
+    print(f"comparing {name} in benches/gain_speed.sp with ring_core_tb")
+    assert (device_size(ROOT / "benches" / "gain_speed.sp", name)
+            == device_size(ROOT / "benches" / "ring_core_tb.sp", name))
