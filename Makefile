@@ -4,9 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wimclockring.toml
 CORE_CONFIG := signoff/ring_core.toml
+MAGIC_CONFIG := layout/ring_core_magic.toml
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BLOCK_BENCHES := bias_mirror_tb control_converter_tb ring_core_tb clock_buffer_tb wake_sequencer_tb bias_noise
 LAYOUT := build/layout/ring_core.gds
+# Magic's netlist of the drawn core with its parallel fingers as one device each (m), which
+# the signoff configurations simulate
+MERGED := build/extracted/ring_core_merged.spice
 
 .PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves terms window
 
@@ -35,11 +39,11 @@ test: setup
 	PYTHONPATH=python $(PYTHON) -m pytest -v tests
 
 # each block on its own bench at tt
-blocks: setup sequencer $(LAYOUT)
+blocks: setup sequencer $(LAYOUT) $(MERGED)
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # the whole macro waking at tt, at the earliest reference phase
-run: setup sequencer $(LAYOUT)
+run: setup sequencer $(LAYOUT) $(MERGED)
 	@echo "make run: simulating wimclockring (ring core as extracted) waking at tt, enable 18 ns after a clk_ref edge"
 	@echo "make run: one ngspice run of about 10 minutes on one core, printing settle_ns, ready_ns,"
 	@echo "make run: ready_margin_ns, clock_ghz, clock_swing_pct and bias_settle_ns when it ends"
@@ -54,24 +58,28 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # supply pushing split into its terms at the five corners, for the design notes
-terms: setup $(LAYOUT)
+terms: setup $(LAYOUT) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) pushing_terms --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/terms
 
 # the ring's frequency and stage gain against the loads' Vsg at the corners that bound the
 # top of the range, for the design notes (about 26 minutes a corner on one core)
-window: setup $(LAYOUT)
+window: setup $(LAYOUT) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) gain_speed --corner ss_cold,ss_hot,ff_hot --samples 0 -j 3 --out build/window
 
 # ring model parameters from block runs, and the model against the ring, at tt
-model: setup $(LAYOUT)
+model: setup $(LAYOUT) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # ring core layout from its size table, checked against the netlists, with the kit's PCells
 # written by KLayout's Python ($PYTHON_EXE)
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(MERGED)
 
 $(LAYOUT): layout/ring_core.py layout/pcells.py spice/ring_core.spice spice/delay_cell.spice | setup
 	$(PYTHON) layout/ring_core.py --netlist spice/ring_core.spice --output $@ --cells build/layout/pcells
+
+$(MERGED): $(LAYOUT) scripts/merge_fingers.py
+	$(SIGNOFF) extract $(MAGIC_CONFIG) ring_core --to build/extracted/magic
+	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/ring_core.spice $@
 
 # own measurement of LU.b and the wide-metal spacing, failing on any violation
 rules: $(LAYOUT)
@@ -82,7 +90,7 @@ rules: $(LAYOUT)
 # refuses any pushing run that stopped early
 CURVE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
-curves: setup $(LAYOUT)
+curves: setup $(LAYOUT) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) tuning_curve --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/tuning_curve
 	-$(SIGNOFF) sim $(CONFIG) pushing --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/pushing
 	$(PYTHON) -m pip install -q matplotlib

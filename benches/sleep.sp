@@ -26,7 +26,9 @@ xmacro vctrl iref clk_ref enable reset_n clk_out ready VDD VSS wimclockring
 xdivider clk_out VSS bench_divider level={vdd}
 
 .save i(v.xrail.vsource) i(v.xreference.vmeter) i(Vclock)
-.tran 10p 300n
+* Asleep nothing moves faster than clk_ref's 100 ps edges, so steps of up to 100 ps; at ff_hot
+* idd_ua moved from 3.46303 to 3.46282 uA against the default step (10 ps), at a seventh of the time.
+.tran 10p 300n 0 100p
 
 .control
 option noinit

@@ -4,9 +4,11 @@ wake: wimclockring from sleep to ready
 .include benches/fixture.spice
 
 * stop about 20 ns after the latest ready
-* Ready comes at most 181 ns after enable and enable at most 38 ns into the run, so both
-* phases end at 225 ns, which the final 20 ns window of the settling also needs.
-.param stop_time = 225n
+* Ready rises on the sixth gated clk_ref edge (COUNT = 6), the edge at 140 ns at both phases
+* (enable at 20.5 or 38 ns into the run), so at most 121 ns after enable and about 140.2 ns
+* into the run. Both phases end 20 ns later, at 161 ns, which the final 20 ns window of the
+* settling also needs.
+.param stop_time = 161n
 .param enable_time = {enable_delay_ns * 1n + 20n}
 
 * rail, reference and loop filter preset to mid control

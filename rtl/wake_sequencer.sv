@@ -1,7 +1,7 @@
 // Wake sequencer
 
 module wake_sequencer #(
-    parameter int COUNT = 9
+    parameter int COUNT = 6
 ) (
     input  logic clk_ref,
     input  logic enable,

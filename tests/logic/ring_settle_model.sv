@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module ring_settle_model #(
-    parameter real SETTLE_NS = 82.8
+    parameter real SETTLE_NS = 74.1
 ) (
     input  wire  run,
     output logic settled

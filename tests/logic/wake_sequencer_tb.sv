@@ -5,14 +5,15 @@
 module tb_wake_sequencer;
 
     // Count and reference
-    localparam int     K            = 9;
+    localparam int     K            = 6;
     localparam int     KICK         = 3;
     localparam longint PERIOD_PS    = 20000;
     localparam longint FIRST_EDGE_PS = 5000;
     localparam longint READY_MAX_PS = 250000;
-    // worst settling of the wake bench, ss_hot in the CI run of 5d11c69
-    localparam real    SETTLE_MEASURED_NS = 82.8;
-    localparam real    SETTLE_BUDGET_NS   = 150.0;
+    // worst settling of the wake bench on the resistor stage (ss_hot, late phase, 74.1 ns),
+    // and the settling budget of the architecture's budget table (100 ns)
+    localparam real    SETTLE_MEASURED_NS = 74.1;
+    localparam real    SETTLE_BUDGET_NS   = 100.0;
 
     // Kinds of check
     localparam int RUN = 0, READY_EARLY = 1, READY_LATE = 2, READY_WINDOW = 3, SETTLE_MEASURED = 4,
@@ -51,11 +52,11 @@ module tb_wake_sequencer;
     // Rule: ready must rise exactly on the K-th rising clk_ref edge counted from the rise of
     // run (enable AND reset_n), and kick_b on the KICK-th. The first edge counted is the first
     // one after that rise, so with a lead d (0 < d <= 20 ns) ready comes (K - 1) x 20 + d ns
-    // after run, more than 160 and at most 180 ns. Where run rises in the very time step of an
-    // edge (d = 0) the clock gate races and either edge may count, so 160 or 180 ns, with
+    // after run, more than 100 and at most 120 ns. Where run rises in the very time step of an
+    // edge (d = 0) the clock gate races and either edge may count, so 100 or 120 ns, with
     // kick_b exactly (K - KICK) x 20 ns before ready either way. With d of 1 ns or more, ready
-    // must also lie within (K - 1) x 20 + 1 to (K - 1) x 20 + 21 ns (161 to 181 ns), and with
-    // d under 1 ns within 160 to 181 ns, because zero delays catch an edge that the slow
+    // must also lie within (K - 1) x 20 + 1 to (K - 1) x 20 + 21 ns (101 to 121 ns), and with
+    // d under 1 ns within 100 to 121 ns, because zero delays catch an edge that the slow
     // corner may miss. ready must follow both settle models and come within 250 ns.
     bit     checking      = 1'b0;
     bit     expected_run  = 1'b0;
@@ -309,10 +310,10 @@ module tb_wake_sequencer;
                            9.999, 10.0, 10.001, 19.99, 19.999};
     real pulse_widths [] = '{0.01, 0.1, 0.5, 1.0, 2.5, 5.0, 9.99, 10.0, 10.01, 15.0, 19.0, 19.99};
     real pulse_leads [] = '{0.0, 0.5, 1.0, 5.0, 10.0, 15.0, 19.5};
-    real fall_offsets [] = '{0.5, 5.0, 19.9, 25.0, 39.99, 40.0, 45.0, 60.0, 100.0, 140.0, 159.99, 160.0,
-                             165.0, 179.99, 185.0, 400.0};
+    real fall_offsets [] = '{0.5, 5.0, 19.9, 25.0, 39.99, 40.0, 45.0, 60.0, 80.0, 99.99, 100.0, 105.0,
+                             119.99, 120.0, 125.0, 400.0};
     real low_widths [] = '{0.01, 0.3, 2.0, 10.0, 20.0, 35.0};
-    real reset_offsets [] = '{0.5, 19.9, 40.0, 60.0, 120.0, 159.99, 175.0, 300.0};
+    real reset_offsets [] = '{0.5, 19.9, 40.0, 60.0, 99.99, 105.0, 119.99, 300.0};
     real reset_widths [] = '{0.01, 0.5, 3.0, 20.0, 45.0};
 
     integer seed = 20261225;

@@ -151,7 +151,7 @@ HOME.
 | path | content |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated sequencer netlist |
-| rtl/wake_sequencer.sv | sequencer RTL (COUNT = 9) |
+| rtl/wake_sequencer.sv | sequencer RTL (COUNT = 6) |
 | scripts/ | Yosys script, the writer of spice/wake_sequencer.spice, and the plot scripts |
 | layout/ | the ring core layout script, its PCell writer, and the LU.b and wide-metal rule script |
 | benches/ | ngspice decks, their Python post-scripts, the pushing trim search, the model bench, and the logic and flow benches |

@@ -19,11 +19,11 @@ The testbench keeps its own model of the outputs, computed from enable, reset_n 
 | check | rule |
 |---|---|
 | run, run_b | run equals enable AND reset_n, run_b its inverse, and both move only with an input |
-| ready | rises exactly on the 9th rising clk_ref edge after run rises, within 250 ns |
-| window | with enable leading the first edge by d, ready comes 160 + d ns after run (0 < d <= 20 ns), inside 161 to 181 ns for d of 1 ns or more and 160 to 181 ns below |
-| coincident edge | where run rises in the same time step as an edge, either edge may count (160 or 180 ns) |
-| settling | ready never rises before either settle model says settled (82.8 ns, the worst settling of the wake bench at ss_hot, and 150 ns, the budget) |
-| kick_b | released exactly on the 3rd edge, 120 ns before ready |
+| ready | rises exactly on the 6th rising clk_ref edge after run rises, within 250 ns |
+| window | with enable leading the first edge by d, ready comes 100 + d ns after run (0 < d <= 20 ns), inside 101 to 121 ns for d of 1 ns or more and 100 to 121 ns below |
+| coincident edge | where run rises in the same time step as an edge, either edge may count (100 or 120 ns) |
+| settling | ready never rises before either settle model says settled (74.1 ns, the worst settling of the wake bench on the resistor stage, at ss_hot and the late phase, and 100 ns, the architecture's settling budget) |
+| kick_b | released exactly on the 3rd edge, 60 ns before ready |
 | falling run | ready and kick_b are low 1 ps after run falls, and fall at no other time |
 | restart | after an enable-low or reset_n-low pulse of any width the whole count starts again |
 
