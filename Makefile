@@ -12,7 +12,7 @@ LAYOUT := build/layout/ring_core.gds
 # the signoff configurations simulate
 MERGED := build/extracted/ring_core_merged.spice
 
-.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves terms window
+.PHONY: all setup sequencer tables test blocks run plots check clean layout rules logic flow model curves terms window iref
 
 all: sequencer
 
@@ -65,6 +65,17 @@ terms: setup $(LAYOUT) $(MERGED)
 # top of the range, for the design notes (about 26 minutes a corner on one core)
 window: setup $(LAYOUT) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) gain_speed --corner ss_cold,ss_hot,ff_hot --samples 0 -j 3 --out build/window
+
+# tune at iref 90 and 110 uA, at tt and at the worst corner of each tuning end (ff_hot for
+# tuning_low, ss_cold for tuning_high), for the datasheet's iref tolerance; outside CI, six
+# tune runs of about 5 CPU minutes each. signoff sim exits 1 where a row misses (tuning_high
+# at ss_cold misses at 100 uA too), so the table is printed whatever its verdict, and a run
+# that gave no figure shows as a missing value there.
+IREF_CORNERS := tt,ff_hot,ss_cold
+
+iref: setup $(LAYOUT) $(MERGED)
+	-$(SIGNOFF) sim $(CONFIG) tune --corner $(IREF_CORNERS) --samples 0 --at iref_ua=90,110 -j 2 --out build/iref
+	cat build/iref/spec/table.md
 
 # ring model parameters from block runs, and the model against the ring, at tt
 model: setup $(LAYOUT) $(MERGED)

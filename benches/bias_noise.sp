@@ -39,13 +39,20 @@ xnoise_load8 noise_load_drain noise_load_gate VDD VDD sg13_lv_pmos w=12u l=0.13u
 
 * ring with offsets on its bias
 * Series sources step tail_bias and load_gate by 10 mV to read the frequency sensitivity.
+* The ring has a run of its own, low for the two .noise runs and high for the transients, so
+* that the noise runs' operating point holds a parked ring: the DC solution of a running ring
+* is its balanced point, which Newton may miss (at ss_cold with the merged core it did, and
+* ngspice fell back to a transient operating point that ran for over 15 minutes).
+Vring_awake ring_awake 0 0
+Bring_run ring_run 0 V = v(ring_awake) * v(VDD)
+Bring_run_b ring_run_b 0 V = (1 - v(ring_awake)) * v(VDD)
 Iring_ref 0 ring_iref dc 100u
-xring_mirror ring_iref ring_tail_bias run run_b VDD VSS bias_mirror
+xring_mirror ring_iref ring_tail_bias ring_run ring_run_b VDD VSS bias_mirror
 Vring_control ring_vctrl 0 0.6
-xring_converter ring_vctrl ring_load_gate ring_tail_bias run VDD VSS control_converter
+xring_converter ring_vctrl ring_load_gate ring_tail_bias ring_run VDD VSS control_converter
 Vtail_offset ring_tail_bias_offset ring_tail_bias 0
 Vload_offset ring_load_gate_offset ring_load_gate 0
-xring p4 n4 ring_load_gate_offset ring_tail_bias_offset run VDD VSS ring_core
+xring p4 n4 ring_load_gate_offset ring_tail_bias_offset ring_run VDD VSS ring_core
 * The stand-ins sit on a copy of stage 1's common node, as the buffer's input pairs sit on a
 * tail node that follows the ring's common mode.
 Ebuffer_common buffer_common 0 xring.common1 0 1
@@ -69,8 +76,9 @@ setplot noise3
 let value = 1e9 * onoise_spectrum[0]
 set load_nv = "$&value"
 
-* frequency at each offset of tail_bias and load_gate
+* frequency at each offset of tail_bias and load_gate, with the ring awake
 * No run at zero offset: the central differences do not use it.
+alter Vring_awake dc=1
 foreach step 1 2 3 4
   if $step = 1
     alter Vtail_offset dc=-0.01

@@ -272,9 +272,14 @@ echo "chain done"
             "swing_v": high - low, "levels": (low, high)}
 
 
-def settled_chain(vdd_v, temp_c, control_v, frequency_hz, wires):
-    """Stage runs until the sine drive has the frequency and the levels that the stage gives back."""
-    levels = (vdd_v * (1 - DRIVE_SWING), vdd_v)
+def settled_chain(vdd_v, temp_c, control_v, frequency_hz, wires, levels=None):
+    """Stage runs until the sine drive has the frequency and the levels that the stage gives back.
+
+    The first drive takes the levels given (those that a neighbouring point settled at), or
+    else hangs DRIVE_SWING of VDD from VDD.
+    """
+    if levels is None:
+        levels = (vdd_v * (1 - DRIVE_SWING), vdd_v)
     for run in range(CHAIN_RUNS):
         result = chain(vdd_v, temp_c, control_v, frequency_hz, levels, wires)
         found_hz = 1 / (2 * 4 * result["delay_s"])
@@ -389,19 +394,24 @@ def main():
     wire_f = ring_wire_f(netlist)
 
     log("driven chain over control, at mid control over supply and temperature")
+    # each point starts from the frequency and levels of the point next to it, so that it
+    # settles in fewer runs; the points of the supply table start from mid control's levels
+    # moved with the rail
     points = {}
-    frequency_hz = START_HZ
+    frequency_hz, levels = START_HZ, None
     for control_v in CONTROL_POINTS_V:
-        points[control_v, vdd_v, temp_c], frequency_hz = settled_chain(
-            vdd_v, temp_c, control_v, frequency_hz, wires)
+        result, frequency_hz = settled_chain(vdd_v, temp_c, control_v, frequency_hz, wires, levels)
+        points[control_v, vdd_v, temp_c], levels = result, result["levels"]
         if control_v == CONTROL_MID_V:
-            mid_hz = frequency_hz
+            mid_hz, mid_levels = frequency_hz, levels
         if control_v == CONTROL_POINTS_V[-3]:
-            frequency_hz = mid_hz
+            frequency_hz, levels = mid_hz, mid_levels
     for point in [(CONTROL_MID_V, supply_v, temp_c) for supply_v in SUPPLY_POINTS_V] + [
             (CONTROL_MID_V, vdd_v, temperature_c) for temperature_c in TEMPERATURE_POINTS_C]:
         if point not in points:
-            points[point], _ = settled_chain(point[1], point[2], point[0], mid_hz, wires)
+            shift = point[1] - vdd_v
+            start = (mid_levels[0] + shift, mid_levels[1] + shift)
+            points[point], _ = settled_chain(point[1], point[2], point[0], mid_hz, wires, start)
 
     def table(index, values, fixed):
         rows = []

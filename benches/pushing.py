@@ -157,12 +157,15 @@ def step_recovery(time, clock, threshold):
     return settling_time(time, clock, threshold, STEP_TIME, RECOVERY_TOLERANCE, RECOVERY_WINDOW), True
 
 
-def trim_control(rail_v):
-    # secant search on vctrl for 2.0 GHz at the nominal pin level
-    points = []
-    for control_v in (0.5, 0.7):
-        run = simulate(f"search_{len(points)}", control_v, rail_v, stop_time=SEARCH_STOP_TIME)
-        points.append((control_v, run["before_hz"]))
+def trim_control(rail_v, first_point):
+    # secant search on vctrl for 2.0 GHz at the nominal pin level, from the current run's
+    # point (its pins sit about 1 mV above nominal, which moves f by under 0.01 %) and one
+    # run 0.1 V towards the target; every later point is run at the nominal pin level
+    control_v, found_hz = first_point
+    points = [first_point]
+    second_v = control_v + (0.1 if found_hz < TARGET_HZ else -0.1)
+    run = simulate(f"search_{len(points)}", second_v, rail_v, stop_time=SEARCH_STOP_TIME)
+    points.append((second_v, run["before_hz"]))
     for _ in range(SEARCH_STEPS):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if abs(f1 / TARGET_HZ - 1) < SEARCH_TOLERANCE:
@@ -183,7 +186,7 @@ def main():
     first = simulate("current", 0.6, NOMINAL_V + 0.005, stop_time=SEARCH_STOP_TIME)
     macro_a = first["macro_a"]
 
-    control_v, found_hz = trim_control(NOMINAL_V + macro_a * SOURCE_OHM)
+    control_v, found_hz = trim_control(NOMINAL_V + macro_a * SOURCE_OHM, (0.6, first["before_hz"]))
     print(f"control_v = {control_v:.4f}")
     # the row bounds the size of the error, so its sign goes in a figure of its own
     error_pct = 100 * (found_hz / TARGET_HZ - 1)

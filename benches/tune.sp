@@ -4,9 +4,11 @@ tune: clock_core at the two ends of the control range
 .include benches/fixture.spice
 
 * rail, reference and loop filter
+* iref is the specification's 100 uA; make iref runs the deck at 90 and 110 uA as well
+.param iref_ua = 100
 Vss VSS 0 0
 xrail VDD VSS bench_rail level={vdd}
-xreference iref VSS bench_reference
+xreference iref VSS bench_reference current={iref_ua * 1u}
 Vcontrol control 0 0.2
 xfilter control vctrl VSS bench_loop_filter
 

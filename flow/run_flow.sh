@@ -13,7 +13,7 @@ results=$work/results/ihp-sg13g2/wake_sequencer/base
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 echo "run_flow.sh: fresh run in $work on $cores cores"
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/sta" "$work/drc" "$work/density"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/sta" "$work/filled" "$work/drc" "$work/density"
 
 # 1. The stock flow to the end of 'finish' (6_final.odb, .spef, .v and .gds)
 make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
@@ -31,14 +31,31 @@ for corner in slow fast; do
 done
 echo "run_flow.sh: STA written to $work/sta/slow.rpt and $work/sta/fast.rpt"
 
-# 3. The kit's KLayout DRC (main and extra rules) on the final GDS, and its density rules in a run
+# 3. The kit's own fill on a copy of the final GDS (filler.py: Activ and GatPoly, Metal1 to
+#    Metal5, TopMetal1 and TopMetal2), over the platform's metal fill. The kit's fill macros fill
+#    only inside an EdgeSeal ring, which a block has not, so flow/seal_frame.py draws a frame
+#    round the die for the fill alone and takes it off after.
+filled=$work/filled
+mkdir -p "$filled"
+klayout -zz -r "$here/seal_frame.py" -rd infile="$results/6_final.gds" -rd outfile="$filled/framed.gds" \
+  -rd mode=add > "$work/fill.log" 2>&1 \
+  && PDK=ihp-sg13g2 KLAYOUT_PATH="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" klayout -n sg13g2 -zz \
+    -r "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py" -rd output_file="$filled/framed_filled.gds" \
+    "$filled/framed.gds" >> "$work/fill.log" 2>&1 \
+  && klayout -zz -r "$here/seal_frame.py" -rd infile="$filled/framed_filled.gds" -rd outfile="$filled/6_final.gds" \
+    -rd mode=remove >> "$work/fill.log" 2>&1 \
+  || { tail -n 20 "$work/fill.log"; echo "run_flow.sh: the kit's fill failed, see $work/fill.log"; exit 1; }
+grep "seal_frame:" "$work/fill.log"
+echo "run_flow.sh: the kit's fill written to $filled/6_final.gds"
+
+# 4. The kit's KLayout DRC (main and extra rules) on the filled GDS, and its density rules in a run
 #    of their own, counted apart. run_drc.py exits 1 on markers, which benches/flow.py counts.
 drc_rc=0
-python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$results/6_final.gds" \
+python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$filled/6_final.gds" \
   --topcell=wake_sequencer --run_dir="$work/drc" --mp="$cores" --no_density > "$work/drc.log" 2>&1 || drc_rc=$?
 echo "run_flow.sh: KLayout DRC exit status $drc_rc, markers in $work/drc/6_final_wake_sequencer_full.lyrdb"
 density_rc=0
-python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$results/6_final.gds" \
+python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$filled/6_final.gds" \
   --topcell=wake_sequencer --run_dir="$work/density" --density_only --density_thr="$cores" \
   > "$work/density.log" 2>&1 || density_rc=$?
 echo "run_flow.sh: KLayout density exit status $density_rc, markers in $work/density/6_final_wake_sequencer_density.lyrdb"

@@ -324,6 +324,94 @@ The run as a whole is therefore far over the 180 CPU-minute budget, and at this 
 over two hours on 8 cores, past CI's 120-minute limit unless CI's machine has more cores;
 ci.time stands in signoff/pending.
 
+### Parallel fingers merged in the extracted core
+
+The CI run of a0b2380 did not end within CI's 7200 s. The cause of its cost per time point
+was the extraction: Magic writes each gate stripe of a multi-finger PCell as a device of its
+own, so the drawn core simulated as 422 PSP instances (378 NMOS and 44 PMOS, 48 of them for
+each tail), each evaluated at every iteration. A hand run of the first 6 ns of the tt tune
+deck with `rusage all` spent 29.6 s of its 34.5 s of transient analysis in device loading.
+
+The configurations now simulate build/extracted/ring_core_merged.spice (the cell's
+`extracted` key), which scripts/merge_fingers.py writes in `make layout` from the netlist
+that `signoff extract` writes for Magic's own extraction (layout/ring_core_magic.toml, a
+configuration with no row, kept out of signoff/). Fingers with the same model, gate, bulk,
+length, finger width and diffusion nets become one device with m set to their number and
+the average finger's ad, as, pd and ps; where Magic gave a finger as = 0 (it puts a shared
+diffusion's whole area on one finger), the sums count that finger with the values that the
+kit's sg13_lv_nmos and sg13_lv_pmos compute for it, as Magic's netlist simulates. The core
+is then 64 devices. The kit scales its mismatch by 1/sqrt(m w l), so a merged device has
+the spread of its fingers' mean. signoff's LVS and pex accept the merged netlist
+(`signoff run signoff/ring_core.toml --only lvs,pex,drc`: matched, 563.8 fF of wiring).
+
+The figures are the same as on Magic's netlist to the printed digit: tune at tt gave
+1.5971 and 2.0903 GHz, 49.835 to 49.867 % duty and stage steps of 44.53, 44.96, 44.90 and
+45.61 degrees on both (a direct ngspice run of the CI run's tt deck with the merged cell
+against the CI run itself), tune at ff_hot 1.7898 and 2.2755 GHz, ring_core_tb at tt
+1.83723 GHz and stage gain 2.59757, and the pushing bench at tt 7.306 %/V and 4.8866 mW,
+as in the CI run of a0b2380. CPU time of one run on one thread (`signoff sim` at one corner,
+six runs at once on 8 cores, commit 84f0994 with the merged netlist):
+
+| bench | corner | CPU seconds | on Magic's netlist |
+|---|---|---|---|
+| ring_core_tb | tt | 231 | about 14 minutes in the CI run of a0b2380 (loaded) |
+| tune | ff_hot | 308 | 15 minutes in that run (loaded) |
+| pushing | tt | 904 | 51 minutes in that run (loaded) |
+| model | tt | 1067 | 14 minutes or more in that run (loaded) |
+| wake, 225 ns, COUNT = 9 | tt | 861 | 23.1 minutes alone at ff_hot |
+| sleep | ff_hot | 442 | |
+
+### Fingers merged as ng, not as m
+
+The first merge wrote each group as one device with ng set to the number of fingers and the
+summed widths and diffusion, as a schematic writes a multi-finger device. The tt tune deck
+then gave 2.0133 and 2.6303 GHz against 1.5971 and 2.0903 on Magic's netlist. The cause is
+the kit's model cards, which are not the same for one device of ng fingers and for ng
+devices of one finger (the outer fringe capacitance cfrw is divided by ng, and the junction
+and gate terms follow nf), so a device of ng = 48 is not the 48 devices that Magic writes.
+The fix is m, which multiplies one evaluation exactly: the merged netlist now gives Magic's
+figures. The drawing places its fingers side by side on shared diffusion islands
+(layout/ring_core.py), which neither description follows exactly: Magic puts a shared
+island's whole area on one finger and the kit then adds its own area for every finger that
+got none. Which one is nearer the silicon, and so whether the drawn ring is as much as a
+quarter faster than sign-off reads it, was not studied; sign-off stays on Magic's
+description.
+
+### Sequencer count 6
+
+Settling on the resistor stage is at most 74.1 ns (ss_hot, enable 0.5 ns after a clk_ref
+edge, on 51e1d31's circuit with the 225 ns deck) and 73.5 ns at the early phase (CI run of
+a0b2380). ready rises on the K-th gated edge, (K - 1) x 20 + 1 to (K - 1) x 20 + 21 ns after
+enable, so K = 6 gives 101 to 121 ns: the earliest ready is 27 ns after the slowest settling,
+within the 10 to 40 ns that the architecture's budget table asks, and after its 100 ns
+settling budget; K = 5 would leave 7 ns. rtl/wake_sequencer.sv has COUNT = 6 (a two-bit
+counter, six flops), spice/wake_sequencer.spice is written again from it, and the logic
+bench's settle models are 74.1 ns (measured) and 100 ns (the budget), with its falling-enable
+and reset offsets moved round the new ready edges. The early_ready fault now counts one edge
+short (ready on the fifth edge, 80 to 100 ns after enable), and the logic bench on a patched
+copy counted 4108 failures. The wake deck stops at 161 ns, 20 ns after the latest ready.
+On the new netlist the wake deck at tt (enable 18 ns after an edge) settled in 24.726 ns,
+raised ready at 102.33 ns and ran at 1.8343 GHz with a 100.06 % swing in 405 CPU seconds,
+against 24.727 ns, 162.34 ns and 1.8340 GHz in 861 s with COUNT = 9 and 225 ns; at ss_hot
+with enable 0.5 ns after an edge it settled in 71.1 ns and raised ready at 120.0 ns (`signoff
+sim` at one corner each, working tree of 5f928a8). The sleep bench at ff_hot reads
+3.391 uA with the six-flop sequencer, against 3.463 uA with seven.
+
+### Steps, tolerance and windows weighed for tune
+
+The sleep deck, where nothing moves faster than clk_ref's 100 ps edges, now steps up to
+100 ps: idd_ua at ff_hot moved from 3.46303 to 3.46282 uA at a seventh of the time (direct
+ngspice runs of the deck of the sleep run above). For tune, three changes were tried on the
+tt deck with the merged core and not taken (direct ngspice runs, two threads):
+- a maximum step of 3, 4 and 5 ps instead of 2 moved f_low by -0.02, -0.05 and -0.09 %
+  and f_high by -0.03, -0.08 and -0.14 %, for 18, 34 and 37 % less CPU time; tuning_low at
+  ff_hot has 10 MHz (0.57 %) of margin, and even 3 ps takes 5 % of it;
+- reltol 1e-3 instead of 1e-4 gave the same figures to the printed digit and took as long;
+- a shorter transient: the frequency still rises slowly after start (a time constant of
+  about 7 ns read from the windows), so a window of 10 to 20 ns reads 0.09 % (tt) and
+  0.10 % (ff_hot) below the 20 to 40 ns window, which would favour tuning_low; the windows
+  stay as they are.
+
 ### CI time with the drawn core
 
 The first CI run with the drawn core (commit 799de47) took 51 minutes on 8 cores and 357
@@ -853,14 +941,16 @@ for the model.
 
 The sequencer's testbench (tests/logic) runs in Icarus Verilog 13 on the RTL and on the Yosys
 gate netlist, with the kit's stdcell models and zero delays, around a model of the ring's
-settling at 82.8 ns (the worst of the wake bench, ss_hot) and at the 150 ns budget. It
+settling at 74.1 ns (the worst of the wake bench on the resistor stage, ss_hot) and at the
+architecture's 100 ns budget (until COUNT = 6, 82.8 and 150 ns). It
 sweeps the enable phase over a reference period in 0.1 ns steps, drives enable and reset_n
 pulses from 10 ps to 20 ns, enable falling at 16 points of the count and 600 random toggles
-from a fixed seed, 623 cases and 249 544 checks on each netlist, and finds no failure. The
-reset test finds no unknown output (CI run of 5d11c69). With enable and reset_n held low from
+from a fixed seed, 623 cases and 244 884 checks on each netlist with COUNT = 6, and finds no
+failure (`python3 benches/logic.py` on the working tree of 5f928a8). The reset test finds no
+unknown output. With enable and reset_n held low from
 time zero with no edge, the RTL's flops never clear in Icarus while the gate netlist's do,
 because an edge-triggered clear in the RTL needs an edge, so the reset test applies reset as
-an edge. The planted early_ready fault (the count four edges short) gives 4120 failures.
+an edge. The planted early_ready fault (now the count one edge short) gives 4108 failures.
 
 flow/run_flow.sh takes the sequencer through the stock OpenROAD flow on ihp-sg13g2 to the
 final routed GDS with CORNERS = slow fast, the kit's own Liberty files (the platform's copies
@@ -880,6 +970,25 @@ block inside its power ring is too sparse on its own, so density is left to the 
 places and fills the block. The testbench's settle model first used 77.9 ns, the worst
 settling before the converter change; it now uses 82.8 ns. The flow's make lvs runs no LVS on
 ihp-sg13g2 as installed, so the script stops before it.
+
+### Density, attempt 2
+
+The hand run of filler.py left the same 7 markers because it filled nothing: the kit's fill
+macros fill only the holes of an EdgeSeal (39/0) shape, the seal ring of a whole die, and the
+routed block has none. flow/run_flow.sh now runs the kit's filler.py (Activ and GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2) on a copy of the final GDS inside a 2 um EdgeSeal
+frame that flow/seal_frame.py draws round the die for the fill alone and takes off after,
+failing where no Activ, GatPoly or Metal1 to Metal5 filler was added. The kit's DRC and its
+density rules then run on the filled copy. The kit's fill added 339 Activ and 339 GatPoly
+fillers and 391 to 1023 on each of Metal1 to Metal5, the DRC still finds no marker, and the
+density markers fell from 7 to 4: Activ 30.10 % (AFil.g, at least 35), Metal1 21.40 % (M1.j),
+Metal3 33.25 % (M3.j) and Metal4 33.74 % (M4.j) stay under their minimum, while GatPoly
+(22.83 %), Metal2 (36.20 %), Metal5 (35.26 %) and both top metals now pass (`signoff sim
+signoff/wimclockring.toml flow` on the working tree after 5f928a8, and the same figures from a
+hand run of the two scripts on the GDS of the CI run of 5f928a8). The kit's fill keeps its
+spacing from every drawn shape, and the block inside its power ring has too little room left
+for more, so flow_density stays unmet at 4 and density is left to the tile, which fills it
+with its neighbours.
 
 ## Ring model
 
