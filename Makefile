@@ -45,7 +45,7 @@ blocks: setup sequencer $(LAYOUT) $(MERGED)
 # the whole macro waking at tt, at the earliest reference phase
 run: setup sequencer $(LAYOUT) $(MERGED)
 	@echo "make run: simulating wimclockring (ring core as extracted) waking at tt, enable 18 ns after a clk_ref edge"
-	@echo "make run: one ngspice run of about 10 minutes on one core, printing settle_ns, ready_ns,"
+	@echo "make run: one ngspice run of about 7 minutes on one core, printing settle_ns, ready_ns,"
 	@echo "make run: ready_margin_ns, clock_ghz, clock_swing_pct and bias_settle_ns when it ends"
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 --at enable_delay_ns=18
 

@@ -338,7 +338,7 @@ from a review round. Each changes the plan as the table says.
      - pushing and pushing_terms at every corner; power row
      - Built. The loads' Vsg drifts 1.33 to 1.65 mV over the sweep at the trimmed corners and
        4.26 mV at ss_hot at full control; the converter's term measured 0.01 to 1.51 %/V on the
-       first cut (pushing_terms); power 4.887 mW at tt (CI run of f083e00).
+       first cut (pushing_terms); power 4.887 mW at tt (CI run of 8a86471).
    * - 28
      - Tails wide enough to stay saturated at 1.08 V leak several uA more at ff_hot asleep,
        with the parked outputs putting about 1 V on their drains.
@@ -346,9 +346,8 @@ from a review round. Each changes the plan as the table says.
      - A sleep cut on run at each stage's tail source, its drop counted in the tail's
        headroom.
      - sleep bench at ff_hot
-     - Built. 3.46 uA asleep at ff_hot on the drawn core with the 64 um cuts (sleep bench at
-       ff_hot on the circuit of commit 620884e); 19.8 uA
-       without cuts on the schematic with 144 um tails.
+     - Built. 3.39 uA asleep at ff_hot on the drawn core with the 64 um cuts and the six-flop
+       sequencer (CI run of 8a86471); 19.8 uA without cuts on the schematic with 144 um tails.
    * - 29
      - The CPU time of CI was planned at 150 CPU minutes and measured 213 to 259, so a
        machine with 2 cores would pass CI's 120-minute limit, and a loaded one the decks'
@@ -357,8 +356,12 @@ from a review round. Each changes the plan as the table says.
      - Budget of 180 CPU minutes with the CPU time of each bench recorded from a clean clone;
        wake decks shortened with the count set again from the new settling.
      - CI wall and CPU time per bench
-     - Open. Not addressed in this work; the resistor stage lengthens the pushing, model and wake
-       decks, which now have 60-minute time-outs. ci.time stays pending.
+     - Open. The ring core is simulated with its parallel fingers merged (m), which gives
+       Magic's netlist's figures at about a third of the CPU time; the count is 6 from the
+       new settling and the wake decks stop at 161 ns; the sleep, model and pushing benches
+       take fewer or shorter runs. A clean clone's run took 63.4 minutes and 373 CPU minutes
+       on 8 cores (wake 109, pushing 88, tune 79, model 56; CI run of 8a86471), still twice the
+       budget. ci.time stays pending.
    * - 30
      - Each 20 mV rail step moved the frequency 0.3 to 0.5 % for over 14 ns through the
        high-impedance bias nodes, so the pushing figure, which includes the steps, read far
@@ -369,6 +372,7 @@ from a review round. Each changes the plan as the table says.
        time after which the clock stays within 0.1 % of its new value after each step
        (step_recovery_ns).
      - pushing at every corner
-     - Built. The clock settles within 0.1 % 4.96 to 6.84 ns after each step, against the 5 ns
-       aim; pushing with the steps is 7.31 and 7.41 %/V at tt and ff_cold but 22.3 and 28.1
-       %/V at ss_cold and ss_hot, where the trim stops at full control (CI run of f083e00).
+     - Built. The clock settles within 0.1 % 3.70 to 6.84 ns after each step, against the 5 ns
+       aim; pushing with the steps is 7.31 and 7.41 %/V at tt and ff_cold, 11.06 %/V at
+       ff_hot, and 22.3 and 28.1 %/V at ss_cold and ss_hot, where the trim stops at full
+       control (CI run of 8a86471).

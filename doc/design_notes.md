@@ -306,6 +306,36 @@ alongside others).
 Each wake deck of the resistor stage costs about three and a half times the 6.5 minutes of the
 full-swing stage for a third fewer time points, about 30 ms a point against 5.4.
 
+### CI time with the merged core
+
+A clean clone of commit 8a86471 under `.ci/run` (CI=true, empty HOME, this machine's 8
+cores, nothing else heavy beside it) ended green in 63 minutes 26 seconds of wall time and
+373 CPU minutes (22 271 s user and 128 s system, from /usr/bin/time -v): SIGNOFF PASS for
+signoff/ring_core.toml (its spec check 170 s) and SIGNOFF OPEN for signoff/wimclockring.toml,
+every failing row and the wrap_polarity fault being in signoff/pending (spec check 2784 s,
+faults 755 s). The main configuration's runs, read from the times of their run folders (one
+thread each, eight at a time):
+
+| bench | runs | seconds each | minutes in all |
+|---|---|---|---|
+| wake (161 ns) | 10 | 576 to 723 | 109.0 |
+| pushing | 5 | 974 to 1171 | 88.0 |
+| tune (5 corners and 16 samples) | 21 | 187 to 301 | 79.2 |
+| model | 5 | 628 to 748 | 56.4 |
+| flow | 1 | 204 | 3.4 |
+| sleep | 1 | 66 | 1.1 |
+| logic, bias_mirror_tb | 6 | 1 to 9 | 0.3 |
+| faults (wrap_polarity's five tune runs, weak_tail, early_ready) | | | about 13 of wall time |
+
+The clean-clone run of 5f928a8 before it took 76 minutes and 381 CPU minutes, of which about
+15 went to the bias_noise deck at ss_cold that did not end, and design runs shared the machine for its last 20 minutes (Noise operating point lost at
+ss_cold), before the model and pushing benches were made shorter. Against the run of a0b2380,
+which had not ended after 2 h 23 min, the merged core gave most of the cut. The run is
+still twice the 180 CPU-minute budget, so a 2-core machine would need about three hours:
+the wake decks cost most, and their cost per time point is now set by the sequencer's and
+the divider's stdcells (about 270 PSP instances against the ring's 64); ci.time stays in
+signoff/pending.
+
 ### CI time on the resistor stage
 
 A clean clone of commit a0b2380 under `.ci/run` (CI=true, empty HOME) on this machine's 8
@@ -323,6 +353,21 @@ runs) had not started, so the run's verdict and total time are not recorded here
 The run as a whole is therefore far over the 180 CPU-minute budget, and at this pace it is
 over two hours on 8 cores, past CI's 120-minute limit unless CI's machine has more cores;
 ci.time stands in signoff/pending.
+
+### Noise operating point lost at ss_cold
+
+The first clean-clone run with the merged core (commit 5f928a8) ended SIGNOFF FAIL: at
+ss_cold the bias_noise deck of the model bench did not end. Its second .noise analysis found
+no operating point (dynamic and true gmin stepping and source stepping all failed) and
+ngspice fell back to a transient operating point, which ran for over 15 minutes; the run was
+ended by hand, so phase_noise, tail_bias_noise, load_gate_noise and model_agreement had no
+value at ss_cold. The cause is the deck: its ring copy was awake during the .noise runs, so
+their operating point had to hold a running ring at its balanced DC point, which Newton
+reached at the other corners and on Magic's netlist only by luck. The ring copy now has a
+run of its own, low for the two .noise runs (a parked ring has a plain operating point) and
+raised with alter before its transients. The deck at ss_cold then ran through in 745 CPU
+seconds with the whole model bench (`signoff sim` at ss_cold, working tree that became 8a86471), and
+at tt its figures are those of before to the printed digit.
 
 ### Parallel fingers merged in the extracted core
 
@@ -350,7 +395,7 @@ The figures are the same as on Magic's netlist to the printed digit: tune at tt 
 against the CI run itself), tune at ff_hot 1.7898 and 2.2755 GHz, ring_core_tb at tt
 1.83723 GHz and stage gain 2.59757, and the pushing bench at tt 7.306 %/V and 4.8866 mW,
 as in the CI run of a0b2380. CPU time of one run on one thread (`signoff sim` at one corner,
-six runs at once on 8 cores, commit 84f0994 with the merged netlist):
+six runs at once on 8 cores, on the working tree that became 5f928a8):
 
 | bench | corner | CPU seconds | on Magic's netlist |
 |---|---|---|---|
@@ -360,6 +405,17 @@ six runs at once on 8 cores, commit 84f0994 with the merged netlist):
 | model | tt | 1067 | 14 minutes or more in that run (loaded) |
 | wake, 225 ns, COUNT = 9 | tt | 861 | 23.1 minutes alone at ff_hot |
 | sleep | ff_hot | 442 | |
+
+### Mismatch on the merged core
+
+The kit draws a device's mismatch once per instance: its threshold and mobility terms shrink
+as 1/sqrt(m w l), so a merged device of m fingers has the spread of its fingers' mean, as
+Magic's separate fingers had; its length and width terms (2 nm and 4 nm) are drawn once for
+all m fingers, as for a schematic device of ng fingers, where Magic's fingers drew them each
+apart. The 16 samples are therefore other samples than before. On the merged core (tune at tt
+with 16 samples in the CI run of 5f928a8) f(1.0 V) is 2.0728 GHz with a sigma of 24.5 MHz,
+mean less 3 sigma 1.9992 GHz (1.996 GHz on Magic's netlist), f(0.2 V) mean plus 3 sigma
+1.6001 GHz (1.601), and the duty 47.84 to 52.13 % (46.56 to 53.48 %).
 
 ### Fingers merged as ng, not as m
 
@@ -394,8 +450,45 @@ On the new netlist the wake deck at tt (enable 18 ns after an edge) settled in 2
 raised ready at 102.33 ns and ran at 1.8343 GHz with a 100.06 % swing in 405 CPU seconds,
 against 24.727 ns, 162.34 ns and 1.8340 GHz in 861 s with COUNT = 9 and 225 ns; at ss_hot
 with enable 0.5 ns after an edge it settled in 71.1 ns and raised ready at 120.0 ns (`signoff
-sim` at one corner each, working tree of 5f928a8). The sleep bench at ff_hot reads
+sim` at one corner each, working tree that became 5f928a8). The sleep bench at ff_hot reads
 3.391 uA with the six-flop sequencer, against 3.463 uA with seven.
+
+### Fewer runs in the model and pushing benches
+
+The model bench settles its driven stage at eight points, each by re-driving it with the
+frequency and levels that it gave back, and every point started from a drive of 0.8 x VDD
+hung from VDD, so each took seven runs. Each point now starts from the levels of the point
+next to it (the supply points from mid control's, moved with the rail): 30 runs instead of
+56 at tt, and the bench took 712 CPU seconds instead of 1067, with every figure at 0.6 V
+the same to the printed digit (`signoff sim` at tt, working tree that became 8a86471). The model's
+own pushing estimate moved from 2.38 to 0.72 %/V at tt, and its spur from -25.65 to
+-36.0 dBc: that estimate is the slope between chain points at 1.08 and 1.32 V, each settled
+to 0.3 % in frequency, so it resolves no better than about 1.3 %/V. No row reads it, but the
+supply spur that the model derives from it needs those two points settled more tightly
+before it means anything.
+
+The pushing bench's trim now takes the current run (0.6 V control, pins about 1 mV above
+nominal) as its first point, instead of a run at 0.5 V: at tt it found 0.7223 V again, with
+a search error of 0.009 % instead of 0.006 %, the same pushing (7.306 %/V) and power
+(4.8866 mW), in 784 CPU seconds instead of 904 (`signoff sim` at tt, working tree of
+8a86471).
+
+### Reference tolerance
+
+`make iref` runs tune at iref 90 and 110 uA at tt and at the worst corner of each tuning end
+(build/iref, on the working tree that became 8a86471; the 100 uA figures are those of the CI run):
+
+| corner | f(0.2 V) at 90 / 100 / 110 uA | f(1.0 V) at 90 / 100 / 110 uA |
+|---|---|---|
+| tt | 1.5713 / 1.5971 / 1.6254 GHz | 2.0287 / 2.0903 / 2.1493 GHz |
+| ff_hot | 1.7524 / 1.7898 / 1.8282 GHz | 2.2084 / 2.2755 / 2.3402 GHz |
+| ss_cold | 1.4159 / 1.4319 / 1.4458 GHz | 1.8762 / 1.9252 / 1.9596 GHz |
+
+The frequency moves 1.7 % (0.2 V) and 2.9 % (1.0 V) at tt per 10 % of iref over 90 to 110 uA, since the tails
+and the converter's full scale both follow it. tuning_low at ff_hot holds up to about
+102.7 uA (read linearly between the 100 and 110 uA runs), so iref must not run more than
+2.7 % high; tuning_high at ss_cold is not met anywhere in 90 to 110 uA (1.960 GHz at
+110 uA), so there is no iref range over which both tuning rows hold.
 
 ### Steps, tolerance and windows weighed for tune
 
@@ -946,7 +1039,7 @@ architecture's 100 ns budget (until COUNT = 6, 82.8 and 150 ns). It
 sweeps the enable phase over a reference period in 0.1 ns steps, drives enable and reset_n
 pulses from 10 ps to 20 ns, enable falling at 16 points of the count and 600 random toggles
 from a fixed seed, 623 cases and 244 884 checks on each netlist with COUNT = 6, and finds no
-failure (`python3 benches/logic.py` on the working tree of 5f928a8). The reset test finds no
+failure (`python3 benches/logic.py` on the working tree that became 5f928a8). The reset test finds no
 unknown output. With enable and reset_n held low from
 time zero with no edge, the RTL's flops never clear in Icarus while the gate netlist's do,
 because an edge-triggered clear in the RTL needs an edge, so the reset test applies reset as
@@ -984,7 +1077,7 @@ fillers and 391 to 1023 on each of Metal1 to Metal5, the DRC still finds no mark
 density markers fell from 7 to 4: Activ 30.10 % (AFil.g, at least 35), Metal1 21.40 % (M1.j),
 Metal3 33.25 % (M3.j) and Metal4 33.74 % (M4.j) stay under their minimum, while GatPoly
 (22.83 %), Metal2 (36.20 %), Metal5 (35.26 %) and both top metals now pass (`signoff sim
-signoff/wimclockring.toml flow` on the working tree after 5f928a8, and the same figures from a
+signoff/wimclockring.toml flow` on the working tree that became 8a86471, and the same figures from a
 hand run of the two scripts on the GDS of the CI run of 5f928a8). The kit's fill keeps its
 spacing from every drawn shape, and the block inside its power ring has too little room left
 for more, so flow_density stays unmet at 4 and density is left to the tile, which fills it
