@@ -4,8 +4,10 @@
 # The kit's fill macros (libs.tech/klayout/tech/scripts/filler.py) fill only the holes of
 # EdgeSeal (39/0) shapes, the seal ring that a whole die carries, and a block has none. mode=add
 # puts a 2 um EdgeSeal frame round the top cell's box, whose hole is then the fill region;
-# mode=remove takes that frame off the filled layout and fails where the fill left no Activ,
-# GatPoly or Metal1 to Metal5 filler (x/22) in the box.
+# mode=remove takes that frame off the filled layout and fails where the filled copy holds no
+# Activ, GatPoly or Metal1 to Metal5 filler (x/22). It checks presence, not growth: the
+# platform's metal fill already puts filler on Metal2 to Metal5, but leaves Activ, GatPoly and
+# Metal1 empty, so those three are what show that the kit's fill ran.
 
 import sys
 

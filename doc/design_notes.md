@@ -440,7 +440,12 @@ edge, on 51e1d31's circuit with the 225 ns deck) and 73.5 ns at the early phase 
 a0b2380). ready rises on the K-th gated edge, (K - 1) x 20 + 1 to (K - 1) x 20 + 21 ns after
 enable, so K = 6 gives 101 to 121 ns: the earliest ready is 27 ns after the slowest settling,
 within the 10 to 40 ns that the architecture's budget table asks, and after its 100 ns
-settling budget; K = 5 would leave 7 ns. rtl/wake_sequencer.sv has COUNT = 6 (a two-bit
+settling budget; K = 5 would leave 7 ns. The logic bench's second settle model, which
+stood at 150 ns (what COUNT = 9 left for settling), had to come down with the count, since
+ready now rises at 101 to 121 ns: it is the budget table's 100 ns, so the bench's guard on
+ready's earliness is looser than it was, and what holds ready after the ring's settling is now
+the measured model (74.1 ns) and the wake rows at every corner (ready_margin at least 34.4 ns
+in the CI run of 8a86471). rtl/wake_sequencer.sv has COUNT = 6 (a two-bit
 counter, six flops), spice/wake_sequencer.spice is written again from it, and the logic
 bench's settle models are 74.1 ns (measured) and 100 ns (the budget), with its falling-enable
 and reset offsets moved round the new ready edges. The early_ready fault now counts one edge
@@ -1071,7 +1076,9 @@ macros fill only the holes of an EdgeSeal (39/0) shape, the seal ring of a whole
 routed block has none. flow/run_flow.sh now runs the kit's filler.py (Activ and GatPoly,
 Metal1 to Metal5, TopMetal1 and TopMetal2) on a copy of the final GDS inside a 2 um EdgeSeal
 frame that flow/seal_frame.py draws round the die for the fill alone and takes off after,
-failing where no Activ, GatPoly or Metal1 to Metal5 filler was added. The kit's DRC and its
+failing where the filled copy holds no Activ, GatPoly or Metal1 to Metal5 filler. That test
+is of presence, not of growth: the platform's fill already puts filler on Metal2 to Metal5, so
+only the Activ, GatPoly and Metal1 fillers, which it leaves empty, show that the kit's fill ran. The kit's DRC and its
 density rules then run on the filled copy. The kit's fill added 339 Activ and 339 GatPoly
 fillers and 391 to 1023 on each of Metal1 to Metal5, the DRC still finds no marker, and the
 density markers fell from 7 to 4: Activ 30.10 % (AFil.g, at least 35), Metal1 21.40 % (M1.j),
