@@ -1,5 +1,6 @@
-"""Settling, ready and clock figures of the wake bench."""
+"""Settling, ready and clock figures of the wake and rewake benches."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -27,17 +28,59 @@ def settled_swing(time, value, vdd, start):
     return float(np.mean(highs) - np.mean(lows))
 
 
-def main():
+def read_signals(path, count):
+    time, values = read_wrdata(path)
+    if values.ndim != 2 or len(values) != count:
+        found = 1 if values.ndim == 1 else len(values)
+        raise MeasurementError(f"{path}: {found} signal(s), expected {count}")
+    return time, values
+
+
+def wake_edge(time, enable, vdd):
+    """The one rising enable edge of a run that starts asleep."""
+    rises = crossings(time, enable, vdd / 2, edge="rise")
+    if len(rises) != 1:
+        raise MeasurementError(f"expected one enable edge, found {len(rises)}")
+    return rises[0]
+
+
+def rewake_edge(time, enable, ready, vdd):
+    """The rising enable edge of a run that starts awake, sleeps once and wakes again."""
+    if enable[0] < vdd / 2:
+        raise MeasurementError("enable starts low, expected a run that starts awake")
+    falls = crossings(time, enable, vdd / 2, edge="fall")
+    rises = crossings(time, enable, vdd / 2, edge="rise")
+    if len(falls) != 1 or len(rises) != 1:
+        raise MeasurementError(
+            f"expected one enable fall and one rise, found {len(falls)} and {len(rises)}")
+    if rises[0] < falls[0]:
+        raise MeasurementError("enable rose before it fell")
+
+    # the sleep must have cleared ready
+    if np.interp(rises[0], time, ready) >= vdd / 2:
+        raise MeasurementError("ready still high when enable rose again")
+    return rises[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--after-sleep", action="store_true",
+                        help="read rewake.txt, a run that starts awake and sleeps once")
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    time, (clock, enable, ready, tail_bias) = read_wrdata(folder / "wake.txt")
 
     # take enable and ready at the macro pins
-    enable_edges = crossings(time, enable, vdd / 2, edge="rise")
-    if len(enable_edges) != 1:
-        raise MeasurementError(f"expected one enable edge, found {len(enable_edges)}")
-    enabled = enable_edges[0]
+    if args.after_sleep:
+        time, (clock, enable, ready, tail_bias, reference) = read_signals(
+            folder / "rewake.txt", 5)
+        enabled = rewake_edge(time, enable, ready, vdd)
+    else:
+        time, (clock, enable, ready, tail_bias) = read_signals(folder / "wake.txt", 4)
+        enabled = wake_edge(time, enable, vdd)
     ready_edges = crossings(time, ready, vdd / 2, edge="rise")
+    if args.after_sleep:
+        ready_edges = ready_edges[ready_edges > enabled]
     if len(ready_edges) == 0:
         raise MeasurementError("ready never rose")
     if ready_edges[0] < enabled:
@@ -72,6 +115,8 @@ def main():
     print(f"clock_swing_pct = {swing_pct:.2f}")
     print(f"bias_settle_ns = {bias_settle_ns:.3f}")
     print(f"ring_start_ns = {ring_start_ns:.3f}")
+    if args.after_sleep:
+        print(f"reference_at_wake_v = {np.interp(enabled, time, reference):.4f}")
 
 
 if __name__ == "__main__":

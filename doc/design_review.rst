@@ -5,7 +5,7 @@ The plan of wimclockring was reviewed before any circuit existed, by working con
 cases through it at the worst corner with real loads, and again after the first transistor
 cut (rows 13 to 17, the stage reworked for supply pushing) and after the plan allowed wider
 tails with a wake boost (rows 18 to 20), and after the resistor-bounded stage replaced the
-full-swing one (rows 25 to 30). The table keeps each fault that held, the fix
+full-swing one (rows 25 to 31). The table keeps each fault that held, the fix
 taken into the plan, the test or run that covers it, and where it stands now. Figures name
 the run that made them (see the results table in the README for the runs).
 
@@ -376,3 +376,11 @@ from a review round. Each changes the plan as the table says.
        aim; pushing with the steps is 7.31 and 7.41 %/V at tt and ff_cold, 11.06 %/V at
        ff_hot, and 22.3 and 28.1 %/V at ss_cold and ss_hot, where the trim stops at full
        control (CI run of 8a86471).
+   * - 31
+     - A short sleep left the converter's reference charged above the start-up's trip, so the
+       clock settled after ready at ss_cold and ss_hot.
+     - ready after settling
+     - Reference parked at VSS asleep.
+     - rewake_margin, sleeps of 16 and 96 ns
+     - Built. Ready follows settling by 34.2 ns or more after both sleeps at every corner
+       (rewake bench, design runs).

@@ -63,6 +63,15 @@ xreference_cap reference VSS cap_cmim w=18u l=18u
 
 * park switches
 xpark load_gate run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpark_reference reference_gate run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpark_reference_gate reference_gate run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reference park
+* The cmim would keep the reference's charge through a short sleep, and a wake above the
+* start-up's trip then finds the loop near zero current and takes over 100 ns to recover, so
+* the reference is pulled to VSS asleep. The block has no run_b, so an inverter on run drives it.
+xsleep_p sleep run VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsleep_n sleep run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 4 um pulls the 0.5 pF from 0.58 V to about 30 mV within 1 ns of run falling at ss_cold
+xpark_reference reference sleep VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 .ends control_converter

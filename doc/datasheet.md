@@ -209,16 +209,25 @@ drawn yet.
 Hold enable low (or reset_n low) to park the macro. When both are high, run rises through
 two stdcell gates, the mirror's series switch closes and tail_bias rises, and a detector on
 tail_bias releases the start hold on n1 once the tails conduct, so the ring starts unbalanced
-in its four-stage mode. The converter needs no start-up. clk_ref reaches the sequencer's
+in its four-stage mode. The converter's self-biased reference also has a state with no
+current, so a start-up pulls its loop on at wake until the reference passes about 0.4 V.
+Asleep the reference is parked at VSS, so the start-up acts at every wake and the converter
+starts from the same state whatever the sleep before it. clk_ref reaches the sequencer's
 flops through one clock gate opened by run, a two-flop synchroniser starts the count, and
 ready is registered on the sixth gated rising edge of clk_ref. With enable at least 1 ns
 before a clk_ref edge, ready rises 101 to 121 ns after enable, and it falls at once when
-enable or reset_n falls. An enable-low pulse of any width restarts the whole count.
+enable or reset_n falls. An enable-low pulse of any width that brings run low restarts the
+whole count, because every flop is cleared while run is low.
 
 At every corner the clock is within 1 % of its final frequency 24.7 to 71.1 ns after
 enable (ss_hot slowest), tail_bias within 1 % after 32.2 to 42.4 ns, and ready comes at
 102.2 to 120.0 ns over the two reference phases, so ready follows settling by 34.4 ns or
-more (CI run, enable 18 ns and 0.5 ns after a clk_ref edge). The sequencer's own testbench
+more (CI run, enable 18 ns and 0.5 ns after a clk_ref edge). After a sleep of 16 or 96 ns,
+with enable rising again 1 ns before a clk_ref edge, the clock settles 23.7 to 67.3 ns after
+enable and ready follows it by 34.2 ns or more (rewake_margin, CI run). Shorter pulses were
+simulated outside CI: after 1 ns at every corner and 0.3 ns at ss_cold and ss_hot (at the pin,
+with 100 ps edges) the count restarted and ready followed settling by 35.8 ns or more (design
+notes, Converter reference floating through a short sleep). The sequencer's own testbench
 sweeps the enable phase over a whole reference period in 0.1 ns steps, drives short enable
 and reset_n pulses and enable falling during the count, and finds no failure on the RTL or
 on the gate netlist. The plot below is that of the full-swing stage and has not been redrawn.
@@ -227,9 +236,9 @@ on the gate netlist. The plot below is that of the full-swing stage and has not 
 
 ## Power-down
 
-Asleep, every ring output and the load drive are parked at VDD, tail_bias and cascode_bias
-at VSS, the iref pin is opened by its series switch, the converter's transconductor is cut,
-the buffer's tail is off and clk_out is held low. No flop toggles, because clk_ref is gated
+Asleep, every ring output and the load drive are parked at VDD, tail_bias, cascode_bias and
+the converter's reference at VSS, the iref pin is opened by its series switch, the
+converter's transconductor is cut, the buffer's tail is off and clk_out is held low. No flop toggles, because clk_ref is gated
 by run. The sleep figure below is taken with clk_ref running; a stopped clk_ref was not
 simulated.
 

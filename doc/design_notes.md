@@ -747,6 +747,73 @@ common1 to common4, which keep their names in the schematic and in the extractio
 
 ## Failures and fixes
 
+### Converter reference floating through a short sleep
+
+Every wake bench started from a DC operating point with enable low, the state after an
+endless sleep, in which the converter's reference sits at VSS and the start-up fires. Asleep,
+though, only reference_gate was parked. The reference kept its charge on the 0.5 pF cmim and
+decayed through the rppd and the diode, ever more slowly as the diode turned off, so after a
+short sleep it woke at 0.15 to 0.51 V, where the start-up did not act, and the self-biased
+loop restarted from near zero current.
+
+What the row needs from each block: ready at the earliest phase is 101.5 ns after enable, so
+the clock must settle within about 99 ns after any sleep. The terms are the converter's start
+(its reference from wherever the sleep left it), tail_bias, which a 16 ns sleep parks only in
+part, and the ring's start hold. The rewake bench shows them together: the macro starts awake
+from its operating point, sleeps for sleep_ns and wakes 1 ns before a clk_ref edge, and the
+post script prints the settling, ready, their margin and the reference at wake. Its row,
+rewake_margin, holds ready at least 2 ns after settling at sleeps of 16 and 96 ns.
+
+On the present converter (`signoff sim signoff/wimclockring.toml rewake --corner
+ss_cold,ss_hot,tt,ff_cold,ff_hot --samples 0 --at sleep_ns=16,96` on the working tree of
+d91473e with the rewake bench added) the margins were:
+
+| corner | 16 ns: reference at wake, settled, margin | 96 ns: reference at wake, settled, margin |
+|---|---|---|
+| ss_cold | 0.510 V, 84.5 ns, 17.0 ns | 0.348 V, not settled by 121.5 ns |
+| ss_hot | 0.463 V, 84.9 ns, 16.6 ns | 0.267 V, not settled by 121.5 ns |
+| tt | 0.423 V, 80.5 ns, 20.9 ns | 0.270 V, 58.0 ns, 43.4 ns |
+| ff_cold | 0.368 V, 67.8 ns, 33.4 ns | 0.235 V, 24.6 ns, 76.6 ns |
+| ff_hot | 0.316 V, 63.9 ns, 37.4 ns | 0.148 V, 36.4 ns, 64.8 ns |
+
+After 96 ns at ss_cold the clock ran 11 % under the 1.577 GHz that it settles to after a
+long sleep 20 ns after enable and 3.4 % over it at 115 ns, with the reference sagging to
+0.31 V and climbing back to only 0.54 V by the end, so the post script found no settled
+window and the row had no figure (a fail). A block bench of the
+converter alone (a scratch copy of control_converter_tb with run low for a given time at
+80 ns) showed the same at ss_cold: after 56 ns asleep the reference woke at 0.377 V, sagged to
+0.339 V and load_gate took 78.7 ns to come within 1 % of its final value.
+
+The fix parks the reference at VSS asleep with a 4 um NMOS, whose gate an inverter on run
+drives, since the block has no run_b. Every wake then finds the reference at VSS, as after an
+endless sleep, and the start-up acts. On the same block bench at ss_cold the 4 um device
+brought the reference from 0.58 V to 0.03 V within 1 ns of run falling, where 1 um left
+0.39 V, above the start-up's release, and load_gate took 75 ns. With 4 um load_gate settled in
+54 to 62 ns after sleeps of 0.3, 0.5 and 1 ns, and with 1 um in 53 to 54 ns after 16 and 56 ns,
+where the reference had reached VSS. With the fix, the first attempt on the row (`signoff
+sim` as above on the working tree), every wake after 16 or 96 ns found the reference at 0 V
+and the row was met:
+
+| corner | 16 ns: settled, margin | 96 ns: settled, margin |
+|---|---|---|
+| ss_cold | 57.7 ns, 43.9 ns | 57.9 ns, 43.7 ns |
+| ss_hot | 67.0 ns, 34.5 ns | 67.3 ns, 34.2 ns |
+| tt | 23.7 ns, 77.7 ns | 23.9 ns, 77.4 ns |
+| ff_cold | 24.6 ns, 76.6 ns | 25.4 ns, 75.8 ns |
+| ff_hot | 33.4 ns, 67.8 ns | 34.0 ns, 67.2 ns |
+
+These match the wake from an endless sleep (wake_settle 24.7 to 68.1 ns in the CI run of
+8a86471), so the count stays at 6. Asleep the macro draws 3.34 uA at ff_hot with the fix (sleep
+bench), against 3.39 uA before.
+
+Shorter enable-low pulses were run on the same bench with the fix, outside CI (`--at
+sleep_ns=1` at every corner, `--at sleep_ns=0.3` at ss_cold and ss_hot). After 1 ns at every
+corner the reference woke at 0.004 to 0.43 V (the highest at ss_cold), the clock settled in
+12.3 to 65.7 ns and ready followed it by 35.8 ns (ss_hot) to 89.0 ns. After 0.3 ns at ss_cold
+and ss_hot the bias nodes hardly moved (reference 0.61 and 0.55 V), the clock settled within
+1.9 ns, and ready still came 101.5 ns after the rise, so the pulse had cleared the count. In every case the count restarted and
+ready followed settling.
+
 ### Wake deck cut short without a run
 
 The wake deck's stop time was made a fixed 225 ns (commit 8ab97e0) and committed without a
