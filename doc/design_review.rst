@@ -338,7 +338,7 @@ from a review round. Each changes the plan as the table says.
      - pushing and pushing_terms at every corner; power row
      - Built. The loads' Vsg drifts 1.33 to 1.65 mV over the sweep at the trimmed corners and
        4.26 mV at ss_hot at full control; the converter's term measured 0.01 to 1.51 %/V on the
-       first cut (pushing_terms); power 4.887 mW at tt (CI run of 8a86471).
+       first cut (pushing_terms); power 4.887 mW at tt (CI run of fa30e48).
    * - 28
      - Tails wide enough to stay saturated at 1.08 V leak several uA more at ff_hot asleep,
        with the parked outputs putting about 1 V on their drains.
@@ -346,8 +346,8 @@ from a review round. Each changes the plan as the table says.
      - A sleep cut on run at each stage's tail source, its drop counted in the tail's
        headroom.
      - sleep bench at ff_hot
-     - Built. 3.39 uA asleep at ff_hot on the drawn core with the 64 um cuts and the six-flop
-       sequencer (CI run of 8a86471); 19.8 uA without cuts on the schematic with 144 um tails.
+     - Built. 3.34 uA asleep at ff_hot on the drawn core with the 64 um cuts and the six-flop
+       sequencer (CI run of fa30e48); 19.8 uA without cuts on the schematic with 144 um tails.
    * - 29
      - The CPU time of CI was planned at 150 CPU minutes and measured 213 to 259, so a
        machine with 2 cores would pass CI's 120-minute limit, and a loaded one the decks'
@@ -359,9 +359,9 @@ from a review round. Each changes the plan as the table says.
      - Open. The ring core is simulated with its parallel fingers merged (m), which gives
        Magic's netlist's figures at about a third of the CPU time; the count is 6 from the
        new settling and the wake decks stop at 161 ns; the sleep, model and pushing benches
-       take fewer or shorter runs. A clean clone's run took 63.4 minutes and 373 CPU minutes
-       on 8 cores (wake 109, pushing 88, tune 79, model 56; CI run of 8a86471), still twice the
-       budget. ci.time stays pending.
+       take fewer or shorter runs. A clean clone's run took 71.9 minutes and 464 CPU minutes
+       on 8 cores (wake 97, rewake 94, tune 91, pushing 77, model 70; CI run of fa30e48), 2.6
+       times the budget. ci.time stays pending.
    * - 30
      - Each 20 mV rail step moved the frequency 0.3 to 0.5 % for over 14 ns through the
        high-impedance bias nodes, so the pushing figure, which includes the steps, read far
@@ -373,14 +373,13 @@ from a review round. Each changes the plan as the table says.
        (step_recovery_ns).
      - pushing at every corner
      - Built. The clock settles within 0.1 % 3.70 to 6.84 ns after each step, against the 5 ns
-       aim; pushing with the steps is 7.31 and 7.41 %/V at tt and ff_cold, 11.06 %/V at
+       aim; pushing with the steps is 7.31 and 7.41 %/V at tt and ff_cold, 11.07 %/V at
        ff_hot, and 22.3 and 28.1 %/V at ss_cold and ss_hot, where the trim stops at full
-       control (CI run of 8a86471).
+       control (CI run of fa30e48).
    * - 31
-     - A short sleep left the converter's reference charged above the start-up's trip, so the
-       clock settled after ready at ss_cold and ss_hot.
-     - ready after settling
+     - A short sleep left the converter's reference above the start-up's trip, so ready
+       preceded settling.
+     - ready_margin
      - Reference parked at VSS asleep.
-     - rewake_margin, sleeps of 16 and 96 ns
-     - Built. Ready follows settling by 34.2 ns or more after both sleeps at every corner
-       (rewake bench, design runs).
+     - rewake_margin, 16 and 96 ns sleeps
+     - Built. 34.2 ns least (CI run of fa30e48).

@@ -35,16 +35,13 @@ layout`), which gives the figures of Magic's own netlist at about a third of the
 agreement come from the Python model, whose parameters come from block runs at the same
 corner. The runs, all on 2026-12-26:
 
-- CI: `.ci/run` on a clean clone of commit 8a86471 (CI=true, empty HOME, 8 cores): pytest 260 passed, SIGNOFF PASS for
-  signoff/ring_core.toml and SIGNOFF OPEN for signoff/wimclockring.toml (every failing row and
-  the wrap_polarity fault stand in signoff/pending), exit status 0, in 63.4 minutes and 373
-  CPU minutes.
-- CI 5f928a8: the clean-clone run before it, the same circuit and tune, wake, sleep and
-  ring_core benches, which ended SIGNOFF FAIL because the model bench's bias_noise deck lost
-  its operating point at ss_cold (design notes, Noise operating point lost at ss_cold); its
-  figures of those benches are the same as the CI run's.
+- CI: `.ci/run` on a clean clone of commit fa30e48 (CI=true, empty HOME, 8 cores): pytest
+  266 passed, SIGNOFF PASS for signoff/ring_core.toml and SIGNOFF OPEN for
+  signoff/wimclockring.toml (every failing row and the wrap_polarity fault stand in
+  signoff/pending), exit status 0, in 71.9 minutes and 464 CPU minutes.
 - iref runs: `make iref` on the working tree of 8a86471 (tune at 90 and 110 uA of iref at tt,
-  ff_hot and ss_cold).
+  ff_hot and ss_cold), before the converter's reference was parked asleep, which leaves the
+  tune figures as they were at 100 uA (1.5971 and 2.0903 GHz at tt in both).
 - window runs: the gain_speed bench at ss_cold, ss_hot and ff_hot on commit 51e1d31 (`make
   window`; design notes, Window at full control).
 - attempt 4: the first cut of the resistor stage on the schematic (design notes,
@@ -59,14 +56,15 @@ corner. The runs, all on 2026-12-26:
 | tuning_high, f at 1.0 V control | at least 2.2 GHz | 2.090 GHz at tt, 1.925 GHz at ss_cold (unmet after attempt 7) | tt, worst ss_cold | CI | extracted core |
 | tuning_high at ss_cold, attempt 4 | at least 2.2 GHz | 2.168 GHz (not kept: stage gain 1.30 at ff_hot) | ss_cold | attempt 4 | schematic |
 | duty_low, duty_high | 45 to 55 % | 49.11 to 50.38 % | all five | CI | extracted core |
-| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 47.84 to 52.13 % | tt | CI | extracted core |
-| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.600 GHz (met), 1.999 GHz (unmet) | tt | CI | extracted core |
-| pushing | at most 10 %/V | 7.31 %/V at tt, 7.41 %/V at ff_cold; 11.06 %/V at ff_hot, 22.30 %/V at ss_cold and 28.13 %/V at ss_hot (unmet) | all five | CI | extracted core |
+| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.48 to 53.95 % | tt | CI | extracted core |
+| f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.605 GHz (met), 2.002 GHz (unmet) | tt | CI | extracted core |
+| pushing | at most 10 %/V | 7.31 %/V at tt, 7.41 %/V at ff_cold; 11.07 %/V at ff_hot, 22.29 %/V at ss_cold and 28.12 %/V at ss_hot (unmet) | all five | CI | extracted core |
 | power at 2.0 GHz | at most 7 mW | 4.887 mW | tt | CI | extracted core |
-| wake_settle | at most 250 ns | 68.1 ns (worst, ss_hot, early phase; 71.1 ns at the late phase), 24.7 ns at tt | all five | CI | extracted core |
+| wake_settle | at most 250 ns | 67.5 ns (worst, ss_hot, early phase; 70.6 ns at the late phase), 24.9 ns at tt | all five | CI | extracted core |
 | wake_ready | at most 248 ns | 120.0 ns (latest, ss_cold, late phase) | all five | CI | extracted core |
-| ready_margin | at least 2 ns | 34.4 ns (least, ss_hot) | all five | CI | extracted core |
-| sleep_current | at most 10 uA | 3.39 uA | ff_hot | CI | extracted core |
+| ready_margin | at least 2 ns | 35.0 ns (least, ss_hot) | all five | CI | extracted core |
+| rewake_margin (own row), ready after settling after a sleep of 16 or 96 ns | at least 2 ns | 34.2 ns (least, ss_hot, 96 ns) | all five | CI | extracted core |
+| sleep_current | at most 10 uA | 3.34 uA | ff_hot | CI | extracted core |
 | phase_noise at 10 MHz | at most -105 dBc/Hz | -106.78 dBc/Hz at tt, worst -106.13 at ff_hot | all five | CI | model estimate |
 | model_agreement, at 0.6 V control | at most 3 % | 18.53 % at tt, 30.16 % at ss_cold (unmet) | all five | CI | model and extracted core |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0 and 0 (COUNT = 6) |  | CI | RTL and gate netlist |
@@ -75,8 +73,8 @@ corner. The runs, all on 2026-12-26:
 | stage_balance (own row), stage delay spread | at most 12 % | 2.70 % (worst, ss_cold) | all five | CI | extracted core |
 | stage_gain (own row), primary gain of one stage | at least 2 | 2.22 (least, ff_hot) | all five | CI | schematic stage |
 | mirror_copy (own row), tail against 6 x iref | -10 to 10 % | 2.91 % (worst, ff_hot) | all five | CI | schematic mirror |
-| search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.009 % at tt, 3.51 % at ss_cold (unmet) | all five | CI | extracted core |
-| load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -111.19 dBc/Hz at tt, worst -110.80 at ff_cold (unmet) | all five | CI | .noise estimate, extracted core |
+| search_error (own row), trim distance from 2.0 GHz | at most 0.1 % | 0.008 % at tt, 3.51 % at ss_cold (unmet) | all five | CI | extracted core |
+| load_gate_noise (own row), at 10 MHz | at most -115 dBc/Hz | -111.20 dBc/Hz at tt, worst -110.80 at ff_cold (unmet) | all five | CI | .noise estimate, extracted core |
 | tail_bias_noise (own row), at 10 MHz | at most -118 dBc/Hz | -136.78 dBc/Hz at tt, worst -133.37 at ss_cold | all five | CI | .noise estimate, extracted core |
 | step recovery after a 20 mV step (printed) | 5 ns aim | 3.70 to 6.84 ns | all five | CI | extracted core |
 | iref sensitivity (datasheet) | | +1.8 % (0.2 V) and +2.8 % (1.0 V) at tt for +10 % of iref; tuning_low holds at ff_hot up to about 102.7 uA | tt, ff_hot, ss_cold | iref runs | extracted core |
@@ -163,10 +161,10 @@ only. The kit's PCells are written by KLayout's own Python ($PYTHON_EXE, /opt/ed
 by default).
 
 CI is not held within the 30-minute aim or the 180 CPU-minute budget. On 8 cores a clean
-clone of commit 8a86471 took 63.4 minutes and 373 CPU minutes on 2026-12-26 (wake 109,
-pushing 88, tune 79 and model 56 CPU minutes), so a machine with 2 cores would need about
-three hours. The split is in doc/design_notes.md (CI time with the merged core), and the time
-stands in signoff/pending as ci.time.
+clone of commit fa30e48 took 71.9 minutes and 464 CPU minutes on 2026-12-26 (wake 97,
+rewake 94, tune 91, pushing 77 and model 70 CPU minutes), so a machine with 2 cores would need
+about four hours. The split is in doc/design_notes.md (CI time with the rewake bench), and the
+time stands in signoff/pending as ci.time.
 
 The sequencer's flow needs $FLOW_HOME (OpenROAD-flow-scripts with its ihp-sg13g2 platform),
 and the logic bench needs Icarus Verilog 13, which reads the kit's stdcell models with

@@ -65,8 +65,9 @@ at tt.
 
 The frequency follows iref, since the tails and the converter's full scale are both copies of
 it: 10 % more iref raises f(0.2 V) by 1.8 % and f(1.0 V) by 2.8 % at tt, and f(0.2 V) by
-2.1 % at ff_hot (`make iref`: tune at 90 and 110 uA at tt, ff_hot and ss_cold, on the working tree that became commit
-8a86471). tuning_low holds at ff_hot for iref up to about 102.7 uA, so the reference must be
+2.1 % at ff_hot (`make iref`: tune at 90 and 110 uA at tt, ff_hot and ss_cold, on the
+working tree that became commit 8a86471, before the converter's reference was parked asleep;
+the CI run gives the same figures at 100 uA to within 0.1 MHz). tuning_low holds at ff_hot for iref up to about 102.7 uA, so the reference must be
 held within +2.7 % of 100 uA. tuning_high is not met at ss_cold anywhere from 90 to 110 uA
 (1.960 GHz at 110 uA), so there is no iref range over which both tuning rows hold.
 
@@ -78,7 +79,7 @@ held within +2.7 % of 100 uA. tuning_high is not met at ss_cold anywhere from 90
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a86471 on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fa30e48 on
 2026-12-26 (the CI run), unless its row names another. "Extracted" means the ring core as
 Magic's capacitance extraction of the drawn layout (simulated with its parallel fingers
 merged, which gives Magic's own netlist's figures), inside the schematics of the other blocks
@@ -88,21 +89,21 @@ the same corner. Stretch rows are printed but gate nothing.
 | row | limit | value | worst corner | source |
 |---|---|---|---|---|
 | tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.4319 to 1.7898 GHz | ff_hot | extracted |
-| tuning_high, f at 1.0 V control | at least 2.2 GHz | 1.9252 to 2.2755 GHz, **unmet** at ss_cold, ss_hot and tt | ss_cold | extracted |
-| pushing, control trimmed for 2.0 GHz at 1.2 V | at most 10 %/V | 7.31 %/V (tt), 7.41 %/V (ff_cold), **unmet** at ff_hot (11.06 %/V), ss_cold (22.30 %/V) and ss_hot (28.13 %/V) | ss_hot | extracted |
+| tuning_high, f at 1.0 V control | at least 2.2 GHz | 1.9252 to 2.2754 GHz, **unmet** at ss_cold, ss_hot and tt | ss_cold | extracted |
+| pushing, control trimmed for 2.0 GHz at 1.2 V | at most 10 %/V | 7.31 %/V (tt), 7.41 %/V (ff_cold), **unmet** at ff_hot (11.07 %/V), ss_cold (22.29 %/V) and ss_hot (28.12 %/V) | ss_hot | extracted |
 | pushing, stretch | at most 4 %/V | 7.306 %/V at best (tt), not met | | extracted |
-| wake_settle, enable to within 1 % of final | at most 250 ns | 24.7 to 68.1 ns (early phase) | ss_hot | transistors, extracted core |
+| wake_settle, enable to within 1 % of final | at most 250 ns | 24.9 to 67.5 ns (early phase) | ss_hot | transistors, extracted core |
 | wake_ready, latest reference phase | at most 248 ns | 119.7 to 120.0 ns | ss_cold | transistors, extracted core |
-| ready_margin, ready after settling | at least 2 ns | 34.4 ns (least) | ss_hot | transistors, extracted core |
+| ready_margin, ready after settling | at least 2 ns | 35.0 ns (least) | ss_hot | transistors, extracted core |
 | function_typical, clk_out at 0.6 V control | 1.8 to 2.2 GHz | 1.8343 GHz | tt only | transistors, extracted core |
 | function_corners, clk_out swing | at least 90 % | 99.97 % (least) | ss_hot | transistors, extracted core |
-| sleep_current, sequencer included | at most 10 uA | 3.39 uA | ff_hot only | transistors, extracted core |
+| sleep_current, sequencer included | at most 10 uA | 3.34 uA | ff_hot only | transistors, extracted core |
 | duty_low, duty_high | 45 to 55 % | 49.11 to 50.38 % | ff_hot, ss_cold | extracted |
-| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 47.84 to 52.13 % | tt only | extracted |
+| duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.48 to 53.95 % | tt only | extracted |
 | power at 2.0 GHz | at most 7 mW | 4.887 mW | tt only | transistors, extracted core |
-| phase_noise at 10 MHz from 2.0 GHz | at most -105 dBc/Hz | -107.72 to -106.13 dBc/Hz | ff_hot | model, with .noise |
+| phase_noise at 10 MHz from 2.0 GHz | at most -105 dBc/Hz | -107.71 to -106.13 dBc/Hz | ff_hot | model, with .noise |
 | phase_noise, stretch | at most -110 dBc/Hz | not met | | model, with .noise |
-| model_agreement, model against the ring at 0.6 V | at most 3 % | 7.92 to 30.16 %, **unmet** | ss_cold | model and extracted |
+| model_agreement, model against the ring at 0.6 V | at most 3 % | 7.91 to 30.16 %, **unmet** | ss_cold | model and extracted |
 | logic_bench, sequencer testbench failures | 0 | 0 | | RTL and gate netlist |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
 | flow_drc, routed and filled sequencer, density rules apart | 0 | 0 | | routed layout |
@@ -113,14 +114,15 @@ The project adds rows of its own, held the same way.
 
 | row | limit | value | worst corner | source |
 |---|---|---|---|---|
-| load_gate_noise, converter share at 10 MHz | at most -115 dBc/Hz | -113.14 to -110.80 dBc/Hz, **unmet** | ff_cold | .noise and extracted |
-| tail_bias_noise, mirror share at 10 MHz | at most -118 dBc/Hz | -143.40 to -133.37 dBc/Hz | ss_cold | .noise and extracted |
+| load_gate_noise, converter share at 10 MHz | at most -115 dBc/Hz | -113.15 to -110.80 dBc/Hz, **unmet** | ff_cold | .noise and extracted |
+| tail_bias_noise, mirror share at 10 MHz | at most -118 dBc/Hz | -143.41 to -133.37 dBc/Hz | ss_cold | .noise and extracted |
+| rewake_margin, ready after settling after a sleep of 16 or 96 ns, enable 1 ns before a clk_ref edge | at least 2 ns | 34.2 ns (least) | ss_hot | transistors, extracted core |
 | stage_balance, spread of the stage delays | at most 12 % | 2.11 to 2.70 % | ss_cold | extracted |
 | stage_gain, primary gain at the crossing | at least 2 | 2.22 (least) | ff_hot | schematic stage, broken loop |
 | mirror_copy, tail against 6 x iref | -10 to 10 % | -0.31 to 2.91 % | ff_hot | schematic |
 | search_error, trim distance from 2.0 GHz | at most 0.1 % | 0.002 to 3.51 %, **unmet** at ss_cold and ss_hot | ss_cold | extracted |
-| f at 0.2 V, mean + 3 sigma of 16 samples | at most 1.8 GHz | 1.600 GHz | tt only | extracted |
-| f at 1.0 V, mean - 3 sigma of 16 samples | at least 2.2 GHz | 1.999 GHz, **unmet** | tt only | extracted |
+| f at 0.2 V, mean + 3 sigma of 16 samples | at most 1.8 GHz | 1.605 GHz | tt only | extracted |
+| f at 1.0 V, mean - 3 sigma of 16 samples | at least 2.2 GHz | 2.002 GHz, **unmet** | tt only | extracted |
 | flow_density, the kit's density rules on the routed sequencer after the kit's fill | 0 | 4 global density markers (AFil.g, M1.j, M3.j, M4.j), **unmet** | | routed layout, flow bench |
 | ring core DRC and LVS | clean, matched | 0 errors, matched | | layout |
 | ring_frequency of the drawn core alone | 0.7 to 3.0 GHz | 1.611 to 2.090 GHz | | extracted |
@@ -148,11 +150,11 @@ that of the full-swing stage and has not been redrawn.
 ## Supply pushing
 
 With vctrl trimmed for 2.0 GHz at 1.2 V, the clock follows the rail by 7.31 %/V at tt and
-7.41 %/V at ff_cold, inside the specification's 10 %/V, and by 11.05 %/V at ff_hot (CI run).
+7.41 %/V at ff_cold, inside the specification's 10 %/V, and by 11.07 %/V at ff_hot (CI run).
 At ss_hot and ss_cold the trim stops at 1.0 V control, 2.30 and 3.51 % under 2.0 GHz, and the
 converter's input device and copies leave saturation at 1.08 V, so the clock follows the rail
 by 28.1 and 22.3 %/V there. After a 20 mV step the clock is back within 0.1 % of its new
-value in 3.4 to 6.8 ns. The curve plot below is still that of the full-swing stage and has
+value in 3.3 to 6.8 ns. The curve plot below is still that of the full-swing stage and has
 not been redrawn.
 
 ![Frequency against VDD](pushing_curve.png)
@@ -171,11 +173,11 @@ stretch (CI run).
 
 | corner | stages | load_gate | tail_bias | sum |
 |---|---|---|---|---|
-| tt | -108.73 | -111.19 | -136.78 | -106.78 |
-| ss_hot | -108.50 | -113.14 | -136.32 | -107.21 |
-| ss_cold | -109.39 | -112.72 | -133.37 | -107.72 |
-| ff_cold | -108.54 | -110.80 | -143.40 | -106.51 |
-| ff_hot | -107.27 | -112.49 | -142.22 | -106.13 |
+| tt | -108.73 | -111.20 | -136.78 | -106.78 |
+| ss_hot | -108.50 | -113.15 | -136.33 | -107.21 |
+| ss_cold | -109.39 | -112.69 | -133.37 | -107.71 |
+| ff_cold | -108.54 | -110.80 | -143.41 | -106.51 |
+| ff_hot | -107.27 | -112.51 | -142.23 | -106.13 |
 
 All figures are in dBc/Hz at 10 MHz, model estimate. The plot below is that of the full-swing
 stage and has not been redrawn.
@@ -219,9 +221,9 @@ before a clk_ref edge, ready rises 101 to 121 ns after enable, and it falls at o
 enable or reset_n falls. An enable-low pulse of any width that brings run low restarts the
 whole count, because every flop is cleared while run is low.
 
-At every corner the clock is within 1 % of its final frequency 24.7 to 71.1 ns after
-enable (ss_hot slowest), tail_bias within 1 % after 32.2 to 42.4 ns, and ready comes at
-102.2 to 120.0 ns over the two reference phases, so ready follows settling by 34.4 ns or
+At every corner the clock is within 1 % of its final frequency 24.9 to 70.6 ns after
+enable (ss_hot slowest), tail_bias within 1 % after 32.3 to 42.4 ns, and ready comes at
+102.2 to 120.0 ns over the two reference phases, so ready follows settling by 35.0 ns or
 more (CI run, enable 18 ns and 0.5 ns after a clk_ref edge). After a sleep of 16 or 96 ns,
 with enable rising again 1 ns before a clk_ref edge, the clock settles 23.7 to 67.3 ns after
 enable and ready follows it by 34.2 ns or more (rewake_margin, CI run). Shorter pulses were
@@ -242,7 +244,7 @@ converter's transconductor is cut, the buffer's tail is off and clk_out is held 
 by run. The sleep figure below is taken with clk_ref running; a stopped clk_ref was not
 simulated.
 
-Asleep the macro draws 3.39 uA at ff_hot with clk_ref running, the sequencer included (CI
+Asleep the macro draws 3.34 uA at ff_hot with clk_ref running, the sequencer included (CI
 run), against the specification's 10 uA.
 
 ## Simulating the macro
@@ -286,7 +288,7 @@ analysis and the attempts behind each.
 | model_agreement | at most 3 % | 30.16 % at ss_cold | 3 (the fit is still the full-swing stage's) |
 | load_gate_noise (own row) | at most -115 dBc/Hz | -110.80 dBc/Hz at ff_cold | 2 |
 | search_error (own row) | at most 0.1 % | 3.51 % at ss_cold | follows tuning_high |
-| f at 1.0 V, mean - 3 sigma (own row) | at least 2.2 GHz | 1.999 GHz at tt | follows tuning_high |
+| f at 1.0 V, mean - 3 sigma (own row) | at least 2.2 GHz | 2.002 GHz at tt | follows tuning_high |
 | flow_density (own row) | 0 | 4 global density markers after the kit's fill | 2 |
 
 The stretch rows (pushing at most 4 %/V, phase noise at most -110 dBc/Hz) are not met.

@@ -306,6 +306,28 @@ alongside others).
 Each wake deck of the resistor stage costs about three and a half times the 6.5 minutes of the
 full-swing stage for a third fewer time points, about 30 ms a point against 5.4.
 
+### CI time with the rewake bench
+
+A clean clone of commit fa30e48 under `.ci/run` (CI=true, empty HOME, this machine's 8
+cores, nothing else heavy beside it) ended green in 71 minutes 54 seconds of wall time and
+464 CPU minutes (27 723 s user and 146 s system, from /usr/bin/time -v): SIGNOFF PASS for
+signoff/ring_core.toml and SIGNOFF OPEN for signoff/wimclockring.toml (spec check 3450 s,
+faults 580 s). The main configuration's runs, read from the times of their run folders:
+
+| bench | runs | seconds each | minutes in all |
+|---|---|---|---|
+| wake (161 ns) | 10 | 466 to 744 | 97.4 |
+| rewake (141 and 221 ns) | 10 | 425 to 656 | 93.5 |
+| tune (5 corners and 16 samples) | 21 | 206 to 282 | 90.6 |
+| pushing | 5 | 838 to 1043 | 77.4 |
+| model | 5 | 784 to 904 | 69.6 |
+| flow | 1 | 218 | 3.6 |
+| sleep | 1 | 54 | 0.9 |
+| logic, bias_mirror_tb | 6 | 1 to 11 | 0.3 |
+
+The rewake bench added about 94 CPU minutes to the 373 of the run of 8a86471, and the run is
+now 2.6 times the 180 CPU-minute budget, so ci.time stays in signoff/pending.
+
 ### CI time with the merged core
 
 A clean clone of commit 8a86471 under `.ci/run` (CI=true, empty HOME, this machine's 8
@@ -804,7 +826,13 @@ and the row was met:
 
 These match the wake from an endless sleep (wake_settle 24.7 to 68.1 ns in the CI run of
 8a86471), so the count stays at 6. Asleep the macro draws 3.34 uA at ff_hot with the fix (sleep
-bench), against 3.39 uA before.
+bench), against 3.39 uA before. The CI run of fa30e48 gave the same ten rewake figures, and
+from an endless sleep wake_settle 24.9 to 67.5 ns and ready_margin 35.0 ns or more. In that
+run the nominal tune figures are those of 8a86471 to 0.1 MHz, but the 16 mismatch samples
+moved: duty at mean -+ 3 sigma 46.48 to 53.95 % (47.84 to 52.13 % before), f(0.2 V) at mean
++ 3 sigma 1.605 GHz (1.600) and f(1.0 V) at mean - 3 sigma 2.002 GHz (1.999). Since the park is
+off awake, this points to the three added devices shifting the samples' draws rather than to
+the circuit; it was not studied further.
 
 Shorter enable-low pulses were run on the same bench with the fix, outside CI (`--at
 sleep_ns=1` at every corner, `--at sleep_ns=0.3` at ss_cold and ss_hot). After 1 ns at every
