@@ -58,7 +58,7 @@ corner. The runs, all on 2026-12-26:
 | duty_low, duty_high | 45 to 55 % | 49.11 to 50.38 % | all five | CI | extracted core |
 | duty, mean -+ 3 sigma of 16 samples | 45 to 55 % | 46.48 to 53.95 % | tt | CI | extracted core |
 | f at 0.2 and 1.0 V, mean -+ 3 sigma (own rows) | 1.8 GHz, 2.2 GHz | 1.605 GHz (met), 2.002 GHz (unmet) | tt | CI | extracted core |
-| pushing | at most 10 %/V | 7.31 %/V at tt, 7.41 %/V at ff_cold; 11.07 %/V at ff_hot, 22.29 %/V at ss_cold and 28.12 %/V at ss_hot (unmet) | all five | CI | extracted core |
+| pushing, the worst of the slopes between adjacent supply levels and of the mean shift 3 to 14 ns after each 20 mV step | at most 10 %/V | 7.31 %/V at tt, 7.41 %/V at ff_cold; 11.07 %/V at ff_hot, 22.29 %/V at ss_cold and 28.12 %/V at ss_hot (unmet), each set by a step; between levels alone 3.3 (tt) to 13.8 %/V (ss_hot), 6.8 at ff_hot and 6.4 at ss_cold | all five | CI | extracted core |
 | power at 2.0 GHz | at most 7 mW | 4.887 mW | tt | CI | extracted core |
 | wake_settle | at most 250 ns | 67.5 ns (worst, ss_hot, early phase; 70.6 ns at the late phase), 24.9 ns at tt | all five | CI | extracted core |
 | wake_ready | at most 248 ns | 120.0 ns (latest, ss_cold, late phase) | all five | CI | extracted core |

@@ -90,8 +90,8 @@ the same corner. Stretch rows are printed but gate nothing.
 |---|---|---|---|---|
 | tuning_low, f at 0.2 V control | at most 1.8 GHz | 1.4319 to 1.7898 GHz | ff_hot | extracted |
 | tuning_high, f at 1.0 V control | at least 2.2 GHz | 1.9252 to 2.2754 GHz, **unmet** at ss_cold, ss_hot and tt | ss_cold | extracted |
-| pushing, control trimmed for 2.0 GHz at 1.2 V | at most 10 %/V | 7.31 %/V (tt), 7.41 %/V (ff_cold), **unmet** at ff_hot (11.07 %/V), ss_cold (22.29 %/V) and ss_hot (28.12 %/V) | ss_hot | extracted |
-| pushing, stretch | at most 4 %/V | 7.306 %/V at best (tt), not met | | extracted |
+| pushing, control trimmed for 2.0 GHz at 1.2 V: the worst of the slopes between adjacent supply levels and of the mean shift 3 to 14 ns after each 20 mV step | at most 10 %/V | 7.31 %/V (tt), 7.41 %/V (ff_cold), **unmet** at ff_hot (11.07 %/V), ss_cold (22.29 %/V) and ss_hot (28.12 %/V), each set by a step; between levels alone 3.3 to 13.8 %/V (ss_hot) | ss_hot | extracted |
+| pushing, stretch, the same figure with its steps | at most 4 %/V | 7.314 %/V at best (tt), not met | | extracted |
 | wake_settle, enable to within 1 % of final | at most 250 ns | 24.9 to 67.5 ns (early phase) | ss_hot | transistors, extracted core |
 | wake_ready, latest reference phase | at most 248 ns | 119.7 to 120.0 ns | ss_cold | transistors, extracted core |
 | ready_margin, ready after settling | at least 2 ns | 35.0 ns (least) | ss_hot | transistors, extracted core |
@@ -149,13 +149,24 @@ that of the full-swing stage and has not been redrawn.
 
 ## Supply pushing
 
-With vctrl trimmed for 2.0 GHz at 1.2 V, the clock follows the rail by 7.31 %/V at tt and
-7.41 %/V at ff_cold, inside the specification's 10 %/V, and by 11.07 %/V at ff_hot (CI run).
-At ss_hot and ss_cold the trim stops at 1.0 V control, 2.30 and 3.51 % under 2.0 GHz, and the
-converter's input device and copies leave saturation at 1.08 V, so the clock follows the rail
-by 28.1 and 22.3 %/V there. After a 20 mV step the clock is back within 0.1 % of its new
-value in 3.3 to 6.8 ns. The curve plot below is still that of the full-swing stage and has
-not been redrawn.
+The pushing figure is taken with vctrl trimmed for 2.0 GHz at 1.2 V. It is the worst of two
+kinds of slope, each against the frequency at 1.2 V: the slopes between adjacent supply
+levels (1.08, 1.14, 1.20, 1.26 and 1.32 V at the pins, each level read 12 to 26 ns into its
+run), and at each level the mean frequency 3 to 14 ns after a 20 mV load step against the mean
+before it (at 1.08 V the step is a release). Read it as the short-term shift of the clock
+after a rail step, not as the static slope.
+
+A step sets the figure at every corner: 7.31 %/V at tt and 7.41 %/V at ff_cold, inside the
+specification's 10 %/V, and 11.07 %/V at ff_hot, 22.29 %/V at ss_cold and 28.12 %/V at ss_hot
+(CI run). It is the release at 1.08 V everywhere but at ff_cold, where it is the step at
+1.14 V (step slopes read again from the CI run's records of each level with the bench's own
+windows). The slopes between levels alone, from the frequencies that the CI run printed at
+each level, are 3.3 %/V at tt, 5.7 at ff_cold, 6.8 at ff_hot, 6.4 at ss_cold and 13.8 at
+ss_hot, so the static slope is within 10 %/V everywhere but ss_hot. At ss_hot and ss_cold the
+trim stops at 1.0 V control, 2.30 and 3.51 % under 2.0 GHz, and the steepest segment is 1.08
+to 1.14 V, where the converter's input device and copies leave saturation. After a 20 mV step
+the clock is back within 0.1 % of its new value in 3.3 to 6.8 ns. The curve plot below is
+still that of the full-swing stage and has not been redrawn.
 
 ![Frequency against VDD](pushing_curve.png)
 
@@ -284,7 +295,7 @@ analysis and the attempts behind each.
 | row | limit | figure at the worst corner | attempts |
 |---|---|---|---|
 | tuning_high | at least 2.2 GHz | 1.925 GHz at ss_cold | 7 (3 on the resistor stage after attempt 4) |
-| pushing | at most 10 %/V | 28.1 %/V at ss_hot (7.31 %/V at tt) | 7 |
+| pushing, with the steps | at most 10 %/V | 28.1 %/V at ss_hot, from the release at 1.08 V (13.8 %/V between levels alone; 7.31 %/V at tt) | 7 |
 | model_agreement | at most 3 % | 30.16 % at ss_cold | 3 (the fit is still the full-swing stage's) |
 | load_gate_noise (own row) | at most -115 dBc/Hz | -110.80 dBc/Hz at ff_cold | 2 |
 | search_error (own row) | at most 0.1 % | 3.51 % at ss_cold | follows tuning_high |
