@@ -780,8 +780,8 @@ loop restarted from near zero current.
 
 What the row needs from each block: ready at the earliest phase is 101.5 ns after enable, so
 the clock must settle within about 99 ns after any sleep. The terms are the converter's start
-(its reference from wherever the sleep left it), tail_bias, which a 16 ns sleep parks only in
-part, and the ring's start hold. The rewake bench shows them together: the macro starts awake
+(its reference from wherever the sleep left it), tail_bias, which a 16 ns sleep leaves up to
+30 mV above VSS, and the ring's start hold. The rewake bench shows them together: the macro starts awake
 from its operating point, sleeps for sleep_ns and wakes 1 ns before a clk_ref edge, and the
 post script prints the settling, ready, their margin and the reference at wake. Its row,
 rewake_margin, holds ready at least 2 ns after settling at sleeps of 16 and 96 ns.
