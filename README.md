@@ -163,7 +163,8 @@ by default).
 CI is not held within the 30-minute aim or the 180 CPU-minute budget. On 8 cores a clean
 clone of commit fa30e48 took 71.9 minutes and 464 CPU minutes on 2026-12-26 (wake 97,
 rewake 94, tune 91, pushing 77 and model 70 CPU minutes), so a machine with 2 cores would need
-about four hours. The split is in doc/design_notes.md (CI time with the rewake bench), and the
+about four hours (a second clean clone, of 059c35e, took 85.1 minutes and 540 CPU minutes
+for the same figures). The split is in doc/design_notes.md (CI time with the rewake bench), and the
 time stands in signoff/pending as ci.time.
 
 The sequencer's flow needs $FLOW_HOME (OpenROAD-flow-scripts with its ihp-sg13g2 platform),

@@ -326,7 +326,10 @@ faults 580 s). The main configuration's runs, read from the times of their run f
 | logic, bias_mirror_tb | 6 | 1 to 11 | 0.3 |
 
 The rewake bench added about 94 CPU minutes to the 373 of the run of 8a86471, and the run is
-now 2.6 times the 180 CPU-minute budget, so ci.time stays in signoff/pending.
+now 2.6 times the 180 CPU-minute budget, so ci.time stays in signoff/pending. A second
+clean clone, of 059c35e (documents changed only), gave the same figures in 85 minutes 6
+seconds and 540 CPU minutes (32 241 s user and 168 s system), every bench 15 to 30 % slower
+for the same work, so the machine's speed varies by that much between runs.
 
 ### CI time with the merged core
 
